@@ -1,0 +1,38 @@
+# Noise figure bench
+
+import sys
+
+import numpy as np
+
+from sickle import bench, rf, spice
+from sickle.raw import read_raw
+
+NOISE = "noise v(out) vsrc lin 9 2.40e9 2.48e9"
+
+
+def main():
+    report, _ = bench.trim_sweep("noise trim sweep")
+    code = report["code"]
+
+    # Run .noise at the picked code
+    control = [".control"] + bench.op_lines()
+    control += [NOISE, "setplot noise1", "write noise.raw inoise_spectrum onoise_spectrum", ".endc", ".end"]
+    deck = spice.deck_head("noise") + bench.fixture(code, bench.emf_source())
+    log = spice.run(deck + "\n".join(control) + "\n", "noise")
+    bench.check_op(log)
+    raw = read_raw(spice.run_dir() / "noise.raw")
+
+    # Refer to a 290 K source: the source resistor sits at the die temperature
+    temp_c = float(spice.environment("SIGNOFF_TEMP"))
+    nf = rf.noise_figure_db(raw["inoise_spectrum"], bench.SOURCE_OHMS, temp_c, source_noisy=True)
+    bench.figure("code", code)
+    bench.figure("nf_centre_db", float(np.interp(bench.CENTRE_HZ, raw.scale, nf)))
+    bench.figure("nf_db", float(np.max(nf)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, ValueError) as error:
+        print(f"noise failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,34 @@
+* Input trim bank
+
+.subckt lna_trim_bank g b2 b1 b0 vss
+* bit 0: one unit, 65 fF; switch Q above 20 at 2.44 GHz
+xc0 g n0 cap_cmim w=6.26u l=6.26u
+xs0 n0 b0 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+* off-state bottom plate discharge, 50 kohm
+xr0 n0 vss vss rhigh w=0.5u l=15u
+
+* bit 1: two units
+xc1a g n1a cap_cmim w=6.26u l=6.26u
+xs1a n1a b1 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xr1a n1a vss vss rhigh w=0.5u l=15u
+xc1b g n1b cap_cmim w=6.26u l=6.26u
+xs1b n1b b1 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xr1b n1b vss vss rhigh w=0.5u l=15u
+
+* bit 2: four units
+xc2a g n2a cap_cmim w=6.26u l=6.26u
+xs2a n2a b2 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xr2a n2a vss vss rhigh w=0.5u l=15u
+xc2b g n2b cap_cmim w=6.26u l=6.26u
+xs2b n2b b2 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xr2b n2b vss vss rhigh w=0.5u l=15u
+xc2c g n2c cap_cmim w=6.26u l=6.26u
+xs2c n2c b2 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xr2c n2c vss vss rhigh w=0.5u l=15u
+xc2d g n2d cap_cmim w=6.26u l=6.26u
+xs2d n2d b2 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xr2d n2d vss vss rhigh w=0.5u l=15u
+
+* wire load, estimated
+cwg g vss 10f
+.ends lna_trim_bank

@@ -1,0 +1,151 @@
+# Testbench fixture, operating-point check and trim sweep
+
+import os
+
+import numpy as np
+
+from sickle import rf, spice
+from sickle.raw import read_raw
+
+CENTRE_HZ = 2.44e9
+BAND_HZ = (2.40e9, 2.48e9)
+SOURCE_OHMS = 50.0
+IREF_AMPS = 100e-6
+STAGE1_SHARE = 40
+CODES = range(8)
+MID_CODE = 4
+
+# Operating-point limits every bench applies after .op
+GATE_TRACKING_VOLTS = 0.020
+CURRENT_TOLERANCE = 0.05
+
+OP_VECTORS = {
+    "v_g": "v(xdut.g)",
+    "v_replica": "v(xdut.xbias.gnr)",
+    "i_mn1": "l.xdut.xlsn.l1#branch",
+    "i_mp1": "l.xdut.xlsp.l1#branch",
+    "v_x": "v(xdut.xcore.x)",
+    "v_y": "v(xdut.xcore.y)",
+    "v_out": "v(out)",
+}
+
+
+def supply():
+    return float(spice.environment("SIGNOFF_VDD"))
+
+
+def bit_levels(code):
+    vdd = supply()
+    return {bit: vdd * ((code >> index) & 1) for index, bit in ((2, "b2"), (1, "b1"), (0, "b0"))}
+
+
+def fixture(code, source):
+    """The LNA with its supply, reference, code bits, mixer load and the given source lines."""
+    levels = bit_levels(code)
+    lines = [
+        "xdut rfin out iref b2 b1 b0 vdd 0 lna_top",
+        "vdd vdd 0 {vdd}",
+        f"iref vdd iref {IREF_AMPS:g}",
+    ]
+    for bit, level in levels.items():
+        lines += [f"v{bit} n{bit} 0 {level:g}", f"r{bit} n{bit} {bit} 1k"]
+    lines += [
+        "* mixer switch input",
+        "cmix out 0 250f",
+        "rmix out 0 2k",
+        "* pad and ESD; the 1 Mohm stands for the ESD diodes' DC path, without which rfin floats behind a port's DC block",
+        "cpad rfin 0 100f",
+        "resd rfin 0 1meg",
+    ]
+    return "\n".join(lines + list(source)) + "\n"
+
+
+def alter_code(code):
+    return [f"alter v{bit} dc={level:g}" for bit, level in bit_levels(code).items()]
+
+
+def op_lines():
+    """Control lines that print the operating point under fixed names."""
+    lines = ["op"]
+    for name, vector in OP_VECTORS.items():
+        lines.append(f"let op_{name} = {vector}")
+        lines.append(f"print op_{name}")
+    return lines
+
+
+def check_op(log):
+    """Fail the bench on a wrong operating point; a failed .op turns silently into a transient one."""
+    op = spice.values(log, [f"op_{name}" for name in OP_VECTORS])
+    op = {name[3:]: value for name, value in op.items()}
+    share = STAGE1_SHARE * IREF_AMPS
+    faults = []
+    if abs(op["v_g"] - op["v_replica"]) > GATE_TRACKING_VOLTS:
+        faults.append(f"V(g) {op['v_g']:.4f} V is off the replica gate {op['v_replica']:.4f} V")
+    for device in ("mn1", "mp1"):
+        current = op[f"i_{device}"]
+        if abs(current - share) > CURRENT_TOLERANCE * share:
+            faults.append(f"I({device.upper()}) {current * 1e3:.3f} mA is off its share {share * 1e3:.1f} mA")
+    print(
+        "operating point: "
+        + ", ".join(f"{name} {value:.4g}" for name, value in op.items()),
+        flush=True,
+    )
+    if faults:
+        raise spice.SpiceError("wrong operating point: " + "; ".join(faults))
+    return op
+
+
+def sp_ports():
+    return [
+        "* S-parameter ports, DC-blocked in the bench",
+        "vp1 p1 0 dc 0 ac 1 portnum 1 z0 50",
+        "cb1 p1 rfin 1n",
+        "vp2 p2 0 dc 0 ac 0 portnum 2 z0 50",
+        "cb2 p2 out 1n",
+    ]
+
+
+def emf_source(ac=1, tran=""):
+    return [
+        "* 50 ohm source",
+        f"vsrc emf 0 dc 0 ac {ac:g} {tran}".rstrip(),
+        f"rsrc emf rfin {SOURCE_OHMS:g}",
+    ]
+
+
+def trim_sweep(title="trim sweep"):
+    """Simulate S11 at 2.44 GHz for every code and pick the lowest."""
+    folder = spice.run_dir()
+    control = [".control"] + op_lines()
+    for code in CODES:
+        control += alter_code(code)
+        control += [f"sp lin 3 2.43e9 2.45e9", f"write trim_{code}.raw S_1_1", "destroy"]
+    control += [".endc", ".end"]
+    deck = spice.deck_head(title) + fixture(MID_CODE, sp_ports()) + "\n".join(control) + "\n"
+    log = spice.run(deck, "trim")
+    op = check_op(log)
+
+    s11 = {}
+    for code in CODES:
+        raw = read_raw(folder / f"trim_{code}.raw")
+        index = int(np.argmin(np.abs(raw.scale - CENTRE_HZ)))
+        if abs(raw.scale[index] - CENTRE_HZ) > 1.0:
+            raise spice.SpiceError("the trim sweep has no point at 2.44 GHz")
+        s11[code] = raw["S_1_1"][index]
+    report = rf.trim_report(s11, MID_CODE)
+    print(
+        f"trim: code {report['code']}, S11 {report['s11_mid_db']:.2f} dB at mid code, "
+        f"{report['s11_picked_db']:.2f} dB picked",
+        flush=True,
+    )
+    return report, op
+
+
+def figure(name, value):
+    if not np.isfinite(value):
+        raise spice.SpiceError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def corner_label():
+    return os.environ.get("SIGNOFF_CORNER", "?")

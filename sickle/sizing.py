@@ -1,0 +1,719 @@
+# Input stage sizing
+
+import argparse
+import copy
+import json
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, minimize_scalar
+
+from sickle import gmid
+
+F0 = 2.44e9
+OMEGA0 = 2 * np.pi * F0
+ID_INPUT = 4.0e-3
+GM_TARGET = 85e-3
+GMID_RANGE = (10.0, 14.0)
+L_INPUT = 0.13e-6
+L_SWITCH = 0.13e-6
+VDS_INPUT = 0.6
+FINGER = 2.5e-6
+ZX = 20.0
+Q_INDUCTOR = 10.0
+R_TARGET = 50.0
+C_PAD = 100e-15
+C_WIRE = 20e-15
+CB_TARGET = 5e-12
+CC1_RATIO = 8.0
+R_BIAS = 15e3
+R_PULLDOWN = 200e3
+R_CMIM = 55e-3
+Q_SWITCH_MIN = 20.0
+LSB_FRACTION = 0.07
+SHIFT_DOWN_MIN = 6.5
+SEARCH_RANGE = (1.2e9, 4.0e9)
+
+# Long-channel noise parameters, as in Stenman's noise figure table (section 2.7.3)
+GAMMA, DELTA, ALPHA, C_CORRELATION = 2 / 3, 4 / 3, 1.0, 0.4
+
+MODELS = gmid.MODELS
+MAGIC_EXTRACT = gmid.KIT / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+OUTPUT = gmid.ROOT / "build" / "sizing.json"
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# Kit constants
+
+def _number(text):
+    value = 1.0
+    for factor in text.split("*"):
+        value *= float(factor)
+    return value
+
+
+def cmim_constants(cap_corner="typ"):
+    corner = (MODELS / "cornerCAP.lib").read_text()
+    block = re.search(rf"\.LIB cap_{cap_corner}\s(.*?)\.ENDL", corner, re.S)
+    model = (MODELS / "capacitors_mod.lib").read_text()
+    edge = re.search(r"\.model\s+cmim_core\s+C\s*\(.*?CJSW\s*=\s*([0-9.eE+-]+)", model)
+    extract = MAGIC_EXTRACT.read_text() if MAGIC_EXTRACT.is_file() else ""
+    plate_area = re.search(r"defaultareacap\s+allm5\s+metal5\s+([0-9.]+)", extract)
+    plate_edge = re.search(r"defaultperimeter\s+allm5\s+metal5\s+([0-9.]+)", extract)
+    if not (block and edge and plate_area and plate_edge):
+        raise SizingError("cap_cmim constants not found in the kit files")
+    area = re.search(r"cap_carea\s*=\s*([0-9.eE*+-]+)", block.group(1))
+    if not area:
+        raise SizingError(f"cap_carea missing from cap_{cap_corner}")
+    return {
+        "area": _number(area.group(1)),                 # F/um2
+        "edge": float(edge.group(1)),                   # F/um of perimeter
+        "plate_area": float(plate_area.group(1)) * 1e-18,  # Metal5 to substrate, F/um2
+        "plate_edge": float(plate_edge.group(1)) * 1e-18,  # F/um
+    }
+
+
+def cmim_value(side_um, kit):
+    return kit["area"] * side_um**2 + kit["edge"] * 4 * side_um
+
+
+def cmim_plate(side_um, kit):
+    return kit["plate_area"] * side_um**2 + kit["plate_edge"] * 4 * side_um
+
+
+def cmim_side(capacitance, kit):
+    side = brentq(lambda s: cmim_value(s, kit) - capacitance, 0.1, 1e4)
+    return np.ceil(side * 100) / 100
+
+
+# Devices
+
+@dataclass
+class Device:
+    name: str
+    table: dict
+    w: float
+    ng: int
+    length: float
+    vds: float
+    point: dict = field(default_factory=dict)
+
+    def bias(self, by, at):
+        per_um = self.w / 1e-6
+        names = ("id", "gm", "gds", "gmb", "vdsat", "vth", "cgg", "cgs", "cgd", "cdd", "cdg", "cds",
+                 "css", "csg", "csd", "cgsol", "cgdol", "cjd", "cjs", "cgb",
+                 "cgs_total", "cgd_total", "cgg_total", "cdd_total")
+        point = {}
+        for name in names:
+            value = gmid.lookup(self.table, name, at, by=by, length=self.length, vds=self.vds)
+            point[name] = value if name in ("vdsat", "vth") else value * per_um
+        point["vgs"] = gmid.lookup(self.table, "vgs", at, by=by, length=self.length, vds=self.vds)
+        point["gm/id"] = point["gm"] / point["id"] if point["id"] > 0 else float("nan")
+        self.point = point
+        return self
+
+    def at_current(self, current):
+        return self.bias("id", current / (self.w / 1e-6))
+
+    def at_vgs(self, vgs):
+        return self.bias("vgs", vgs)
+
+
+def fingers(width):
+    ng = max(2, 2 * int(round(width / FINGER / 2)))
+    finger = np.ceil(width / ng / 1e-8) * 1e-8
+    return ng * finger, ng
+
+
+def input_device(name, table, gm_id):
+    width = ID_INPUT / (gmid.lookup(table, "id", gm_id, length=L_INPUT, vds=VDS_INPUT) / 1e-6)
+    width, ng = fingers(width)
+    return Device(name, table, width, ng, L_INPUT, VDS_INPUT).at_current(ID_INPUT)
+
+
+# Small-signal network
+
+class Network:
+    def __init__(self, omega):
+        self.omega = omega
+        self.index = {}
+        self.entries = []
+
+    def node(self, name):
+        if name == "0":
+            return None
+        return self.index.setdefault(name, len(self.index))
+
+    def stamp(self, row, column, value):
+        r, c = self.node(row), self.node(column)
+        if r is not None and c is not None:
+            self.entries.append((r, c, value))
+
+    def admittance(self, a, b, y):
+        self.stamp(a, a, y)
+        self.stamp(b, b, y)
+        self.stamp(a, b, -y)
+        self.stamp(b, a, -y)
+
+    def capacitor(self, a, b, c):
+        self.admittance(a, b, 1j * self.omega * c)
+
+    def series_rl(self, a, b, r, inductance):
+        self.admittance(a, b, 1 / (r + 1j * self.omega * inductance))
+
+    def series_rc(self, a, b, r, c):
+        self.admittance(a, b, 1 / (r + 1 / (1j * self.omega * c)))
+
+    def transistor(self, d, g, s, point):
+        # Quasi-static PSP charges with the bulk at AC ground
+        jw = 1j * self.omega
+        terminals = {"g": g, "d": d, "s": s}
+        for i in "gds":
+            for j in "gds":
+                value = point[f"c{i}{j}"] if i != j else point[f"c{i}{i}"]
+                sign = 1 if i == j else -1
+                self.stamp(terminals[i], terminals[j], sign * jw * value)
+        self.capacitor(g, s, point["cgsol"])
+        self.capacitor(g, d, point["cgdol"])
+        self.capacitor(d, "0", point["cjd"])
+        self.capacitor(s, "0", point["cjs"])
+        self.admittance(d, s, point["gds"])
+        gm, gmb = point["gm"], abs(point["gmb"])
+        self.stamp(d, g, gm)
+        self.stamp(d, s, -gm - gmb)
+        self.stamp(s, g, -gm)
+        self.stamp(s, s, gm + gmb)
+
+    def solve(self, inject):
+        size = len(self.index)
+        matrix = np.zeros((size, size), dtype=complex)
+        for r, c, value in self.entries:
+            matrix[r, c] += value
+        current = np.zeros(size, dtype=complex)
+        current[self.index[inject]] = 1.0
+        voltage = np.linalg.solve(matrix, current)
+        return voltage[self.index[inject]]
+
+
+@dataclass
+class Design:
+    mn1: Device
+    mp1: Device
+    kit: dict
+    switches: dict
+    lsn: float = 2e-9
+    lsp: float = 2e-9
+    lg: float = 3e-9
+    cb_side: float = 0.0
+    cc1_side: float = 0.0
+    unit_side: float = 5.0
+    unit_switch_w: float = 10e-6
+    unit_switch_ng: int = 4
+    lsb_fraction: float = LSB_FRACTION
+    with_bank: bool = True
+
+    @property
+    def cb(self):
+        return cmim_value(self.cb_side, self.kit)
+
+    @property
+    def cc1(self):
+        return cmim_value(self.cc1_side, self.kit)
+
+    def unit_cap(self, weight):
+        return weight * cmim_value(self.unit_side, self.kit)
+
+    def bank_branch(self, net, weight, on, tag):
+        # Top plate on g, bottom plate on the switch drain
+        bottom = f"bank{tag}"
+        net.series_rc("g", bottom, R_CMIM / weight, self.unit_cap(weight))
+        net.capacitor(bottom, "0", weight * cmim_plate(self.unit_side, self.kit))
+        net.admittance(bottom, "0", 1 / R_PULLDOWN)
+        switch = self.switches[weight]["on" if on else "off"]
+        jw = 1j * net.omega
+        scale = weight * self.unit_switch_w / 1e-6
+        net.admittance(bottom, "0", scale * (switch["gds"] + jw * switch["cdd_total"]))
+
+    def gate_side(self, net, code):
+        net.transistor("x", "g", "sn", self.mn1.point)
+        net.transistor("x", "gp", "sp", self.mp1.point)
+        net.series_rl("sn", "0", inductor_r(self.lsn), self.lsn)
+        net.series_rl("sp", "0", inductor_r(self.lsp), self.lsp)
+        net.admittance("x", "0", 1 / ZX)
+        net.series_rc("g", "gp", R_CMIM, self.cc1)
+        net.capacitor("gp", "0", cmim_plate(self.cc1_side, self.kit))
+        net.admittance("g", "0", 1 / R_BIAS)
+        net.admittance("gp", "0", 1 / R_BIAS)
+        net.capacitor("g", "0", C_WIRE)
+        if self.with_bank:
+            for bit, weight in ((2, 4), (1, 2), (0, 1)):
+                self.bank_branch(net, weight, bool(code >> bit & 1), bit)
+
+    def zin(self, frequency, code):
+        net = Network(2 * np.pi * frequency)
+        net.capacitor("rfin", "0", C_PAD)
+        net.series_rl("rfin", "rf", inductor_r(self.lg), self.lg)
+        net.capacitor("rf", "0", cmim_plate(self.cb_side, self.kit))
+        net.series_rc("rf", "g", R_CMIM, self.cb)
+        self.gate_side(net, code)
+        return net.solve("rfin")
+
+    def gate_admittance(self, frequency, code):
+        net = Network(2 * np.pi * frequency)
+        self.gate_side(net, code)
+        return 1 / net.solve("g")
+
+    def bank_capacitance(self, code, frequency=F0):
+        net = Network(2 * np.pi * frequency)
+        for bit, weight in ((2, 4), (1, 2), (0, 1)):
+            self.bank_branch(net, weight, bool(code >> bit & 1), bit)
+        net.capacitor("g", "0", 1e-30)
+        return (1 / net.solve("g")).imag / (2 * np.pi * frequency)
+
+    def resonance(self, code):
+        grid = np.linspace(*SEARCH_RANGE, 561)
+        imag = np.array([self.zin(f, code).imag for f in grid])
+        rising = np.flatnonzero((imag[:-1] < 0) & (imag[1:] >= 0))
+        if rising.size == 0:
+            raise SizingError(f"no series resonance at code {code} between "
+                              f"{SEARCH_RANGE[0] / 1e9} and {SEARCH_RANGE[1] / 1e9} GHz")
+        k = rising[np.argmin(np.abs(grid[rising] - F0))]
+        return brentq(lambda f: self.zin(f, code).imag, grid[k], grid[k + 1], xtol=1e3)
+
+
+def inductor_r(inductance):
+    return OMEGA0 * inductance / Q_INDUCTOR
+
+
+def series(a, b):
+    return a * b / (a + b)
+
+
+# Choice of gm/ID
+
+def noise_factor(mn1, mp1):
+    # Noise factor with Cgd and induced gate noise, Stenman equation 2.96, with Rg = 50 ohm
+    gm = mn1.point["gm"] + mp1.point["gm"]
+    cgs = mn1.point["cgs_total"] + mp1.point["cgs_total"]
+    cgd = mn1.point["cgd_total"] + mp1.point["cgd_total"]
+    omega_t = gm / cgs
+    ratio = 5 * GAMMA / (DELTA * ALPHA**2)
+    f = (1 + (OMEGA0 / omega_t)**2 * R_TARGET * (GAMMA / ALPHA + DELTA * ALPHA / 5) * gm
+         + (cgs**2 + cgd**2 * ratio) / (cgs + cgd)**2 * DELTA * ALPHA / (5 * R_TARGET * gm)
+         + 2 * C_CORRELATION * OMEGA0 / omega_t * np.sqrt(GAMMA * DELTA / 5))
+    # Optimum transconductance set by Cgd, equation 2.98
+    k = cgs / cgd
+    gm_opt = (omega_t / (OMEGA0 * R_TARGET * np.sqrt(1 + ratio))
+              * np.sqrt(k**2 + ratio) / (k + 1))
+    return f, gm_opt, omega_t
+
+
+def choose_gm_id(tables):
+    rows = []
+    for gm_id in np.arange(GMID_RANGE[0], GMID_RANGE[1] + 1e-9, 0.5):
+        mn1 = input_device("MN1", tables["n"], gm_id)
+        mp1 = input_device("MP1", tables["p"], gm_id)
+        f, gm_opt, omega_t = noise_factor(mn1, mp1)
+        rows.append((gm_id, mn1.point["gm"] + mp1.point["gm"], gm_opt, omega_t / 2 / np.pi, f))
+
+    # Take the lowest gm/ID that gives the gm target, since F only rises with gm/ID at fixed current
+    choice = GM_TARGET / (2 * ID_INPUT)
+    if not GMID_RANGE[0] <= choice <= GMID_RANGE[1]:
+        raise SizingError(f"gm target needs gm/ID = {choice:.2f}, outside {GMID_RANGE}")
+    return choice, rows
+
+
+# Sizing loop
+
+def size_bank(design, c_resonant):
+    target = design.lsb_fraction * c_resonant
+    ron_um = 1 / design.switches[1]["on"]["gds"]  # ohm um
+
+    def step(unit):
+        design.unit_side = cmim_side(unit, design.kit)
+        width = ron_um * Q_SWITCH_MIN * OMEGA0 * cmim_value(design.unit_side, design.kit) * 1e-6
+        design.unit_switch_w, design.unit_switch_ng = fingers(width)
+        return design.bank_capacitance(1) - design.bank_capacitance(0) - target
+
+    # Side rounding is upward, so the LSB lands on or just above the target
+    unit = brentq(step, 0.2 * target, 10 * target, xtol=1e-19)
+    step(unit)
+    return target
+
+
+def closed_forms(design, code=4):
+    mn1, mp1 = design.mn1.point, design.mp1.point
+    gm_n, gm_p = mn1["gm"], mp1["gm"]
+    cgs_n, cgs_p = mn1["cgs_total"], mp1["cgs_total"]
+    cgs_p_series = series(cgs_p, design.cc1)
+    cgd = mn1["cgd_total"] + mp1["cgd_total"]
+    miller = 1 + (gm_n + gm_p) * ZX
+    c_bank = design.bank_capacitance(code)
+    c_plates = cmim_plate(design.cc1_side, design.kit)
+    c_gate_bulk = mn1["cgb"] + mp1["cgb"]
+    c_deg = cgs_n + cgs_p_series
+    c_shunt = c_bank + cgd * miller + c_plates + C_WIRE + c_gate_bulk
+    c_total = c_deg + c_shunt
+    r_sn, r_sp = inductor_r(design.lsn), inductor_r(design.lsp)
+    two_branch = (gm_n * design.lsn * cgs_n + gm_p * design.lsp * cgs_p_series) / c_total**2
+    inductor_loss = (r_sn * cgs_n**2 + r_sp * cgs_p_series**2) / c_total**2 + inductor_r(design.lg)
+    ls = series(design.lsn, design.lsp)
+    cgs_node = cgs_n + cgs_p_series + c_bank
+    specification = (gm_n + gm_p) * ls / (cgs_node * (1 + cgd / cgs_node)**2)
+    return {
+        "cgs_p_series": cgs_p_series, "miller": miller, "c_bank": c_bank, "c_plates": c_plates,
+        "c_gate_bulk": c_gate_bulk, "c_deg": c_deg, "c_shunt": c_shunt, "c_total": c_total,
+        "two_branch": two_branch, "inductor_loss": inductor_loss,
+        "specification": specification + inductor_r(design.lg),
+        "specification_bare": specification,
+    }
+
+
+def two_branch_product(design):
+    # gm L of each half that puts the two-branch form plus inductor loss at 50 ohm
+    forms = closed_forms(design)
+    mn1 = design.mn1.point
+    cgs_n, cgs_p_series = mn1["cgs_total"], forms["cgs_p_series"]
+    target = R_TARGET - inductor_r(design.lg)
+    slope = (cgs_n + cgs_p_series
+             + OMEGA0 / Q_INDUCTOR * (cgs_n**2 / mn1["gm"] + cgs_p_series**2 / design.mp1.point["gm"]))
+    return target * forms["c_total"]**2 / slope
+
+
+def set_product(design, product):
+    design.lsn = product / design.mn1.point["gm"]
+    design.lsp = product / design.mp1.point["gm"]
+
+
+def solve_lg(design):
+    def imaginary(lg):
+        design.lg = lg
+        return design.zin(F0, 4).imag
+    low, high = 0.05e-9, 20e-9
+    if imaginary(low) * imaginary(high) > 0:
+        raise SizingError("Im(Zin) = 0 at 2.44 GHz has no Lg between 0.05 and 20 nH")
+    design.lg = brentq(imaginary, low, high, xtol=1e-15)
+
+
+def matched_re(design, product):
+    set_product(design, product)
+    solve_lg(design)
+    return design.zin(F0, 4).real
+
+
+def size_inductors(design):
+    """Set equal gm L in both halves from the full network, and Lg with them.
+
+    Returns True when Re(Zin) reaches 50 ohm, else the inductors sit at the peak of Re(Zin).
+    """
+    gm_mean = (design.mn1.point["gm"] + design.mp1.point["gm"]) / 2
+    grid = np.geomspace(0.3e-9, 15e-9, 48) * gm_mean
+    values = np.array([matched_re(design, a) for a in grid])
+    above = np.flatnonzero(values >= R_TARGET)
+    if above.size:
+        k = above[0]
+        if k == 0:
+            raise SizingError("Re(Zin) is above 50 ohm at the smallest source inductor")
+        product = brentq(lambda a: matched_re(design, a) - R_TARGET, grid[k - 1], grid[k],
+                         xtol=1e-16)
+        reached = True
+    else:
+        k = int(np.argmax(values))
+        if k in (0, grid.size - 1):
+            raise SizingError("Re(Zin) peaks at the edge of the inductor range")
+        peak = minimize_scalar(lambda a: -matched_re(design, a),
+                               bounds=(grid[k - 1], grid[k + 1]), method="bounded",
+                               options={"xatol": 1e-16})
+        product = peak.x
+        reached = False
+    matched_re(design, product)
+    return reached
+
+
+def converge(design):
+    for _ in range(60):
+        before = np.array([design.lsn, design.lsp, design.lg, design.unit_side])
+        c_resonant = design.gate_admittance(F0, 4).imag / OMEGA0
+        size_bank(design, c_resonant)
+        reached = size_inductors(design)
+        after = np.array([design.lsn, design.lsp, design.lg, design.unit_side])
+        if np.all(np.abs(after / before - 1) < 1e-4):
+            return c_resonant, reached
+    raise SizingError("sizing loop did not converge")
+
+
+def evaluate_codes(design, codes=range(8)):
+    results = {}
+    for code in codes:
+        f_res = design.resonance(code)
+        results[code] = {
+            "resonance_hz": f_res,
+            "re_zin_at_resonance": design.zin(f_res, code).real,
+            "zin_at_f0": design.zin(F0, code),
+            "bank_pf": design.bank_capacitance(code) * 1e12,
+        }
+    return results
+
+
+def apply_operating_points(design, process, temp, vdd):
+    # Overlap and source junction per width fall with the finger count, so the ng = 4 tables
+    # overstate Cgd of the wide devices by about 10 %.
+    devices = {
+        "mn1": ("sg13_lv_nmos", design.mn1.w, design.mn1.ng, L_INPUT,
+                design.mn1.point["vgs"], VDS_INPUT),
+        "mp1": ("sg13_lv_pmos", design.mp1.w, design.mp1.ng, L_INPUT,
+                design.mp1.point["vgs"], VDS_INPUT),
+    }
+    for weight in (1, 2, 4):
+        for state, vgs in (("on", vdd), ("off", 0.0)):
+            devices[f"sw{weight}{state}"] = ("sg13_lv_nmos", weight * design.unit_switch_w,
+                                             weight * design.unit_switch_ng, L_SWITCH, vgs, 0.0)
+    points = gmid.operating_points(devices, process, temp, tag="sizing_op")
+    for device, name in ((design.mn1, "mn1"), (design.mp1, "mp1")):
+        point = points[name]
+        point["vgs"] = device.point["vgs"]
+        point["gm/id"] = point["gm"] / point["id"]
+        device.point = point
+    for weight in (1, 2, 4):
+        width_um = weight * design.unit_switch_w / 1e-6
+        for state in ("on", "off"):
+            point = points[f"sw{weight}{state}"]
+            design.switches[weight][state] = {key: value / width_um for key, value in point.items()}
+
+
+def size(process="tt", temp=27.0, cap_corner="typ", vdd=1.2):
+    print(f"sizing: tables for {process} {temp:g} C", flush=True)
+    tables = {"n": gmid.load("sg13_lv_nmos", process, temp),
+              "p": gmid.load("sg13_lv_pmos", process, temp)}
+    kit = cmim_constants(cap_corner)
+
+    print("sizing: choosing gm/ID against the Cgd-set optimum", flush=True)
+    gm_id, noise_rows = choose_gm_id(tables)
+    mn1 = input_device("MN1", tables["n"], gm_id)
+    mp1 = input_device("MP1", tables["p"], gm_id)
+
+    switch = Device("switch", tables["n"], 1e-6, 1, L_SWITCH, 0.0)
+    states = {"on": dict(switch.at_vgs(vdd).point), "off": dict(switch.at_vgs(0.0).point)}
+    switches = {weight: dict(states) for weight in (1, 2, 4)}
+
+    design = Design(mn1, mp1, kit, switches)
+    design.cb_side = cmim_side(CB_TARGET, kit)
+
+    # Table values first, then .op values of the drawn sizes until the switch stops moving
+    for round_ in range(1, 6):
+        design.cc1_side = cmim_side(CC1_RATIO * design.mp1.point["cgs_total"], kit)
+        print(f"sizing: round {round_}, bank, Lsn, Lsp and Lg", flush=True)
+        while True:
+            c_resonant, reached = converge(design)
+            codes = evaluate_codes(design, (0, 4, 7))
+            down = 100 * (1 - codes[7]["resonance_hz"] / codes[4]["resonance_hz"])
+            if down >= SHIFT_DOWN_MIN:
+                break
+            print(f"sizing: {down:.2f} % down at LSB {100 * design.lsb_fraction:.2f} %, "
+                  "raising it", flush=True)
+            design.lsb_fraction += 0.0025
+            if design.lsb_fraction > 0.2:
+                raise SizingError("trim range not reached with an LSB of 20 %")
+        sizes = (design.unit_switch_w, design.unit_switch_ng)
+        if round_ > 1 and sizes == previous:
+            break
+        previous = sizes
+        print("sizing: .op of MN1, MP1 and the bank switches as drawn", flush=True)
+        apply_operating_points(design, process, temp, vdd)
+    else:
+        raise SizingError("bank switch size did not settle")
+
+    codes = evaluate_codes(design)
+    return design, gm_id, noise_rows, c_resonant, codes, reached
+
+
+# Report
+
+def branch_q(design, weight):
+    ron = 1 / (design.switches[weight]["on"]["gds"] * weight * design.unit_switch_w / 1e-6)
+    return 1 / (OMEGA0 * ron * design.unit_cap(weight))
+
+
+def report(design, gm_id, noise_rows, c_resonant, codes, reached):
+    forms = closed_forms(design)
+    mn1, mp1 = design.mn1, design.mp1
+    kit = design.kit
+    fF, nH = 1e15, 1e9
+
+    print()
+    print("gm/ID choice at 4.0 mA a half, noise factor from Stenman equation 2.96 "
+          "(Rg = 50 ohm, long-channel gamma, delta, alpha, fT = gm / 2 pi Cgs)")
+    print(f"  {'gm/ID':>6s} {'gm mS':>7s} {'gm_opt mS':>10s} {'fT GHz':>7s} {'NF dB':>6s}")
+    for row in noise_rows:
+        print(f"  {row[0]:6.1f} {row[1] * 1e3:7.1f} {row[2] * 1e3:10.1f} {row[3] / 1e9:7.1f} "
+              f"{10 * np.log10(row[4]):6.3f}")
+    f_chosen, gm_opt, _ = noise_factor(mn1, mp1)
+    gm = mn1.point["gm"] + mp1.point["gm"]
+    print(f"  chosen gm/ID {gm_id:.2f} for both halves: gm = {gm * 1e3:.1f} mS, "
+          f"gm_opt = {gm_opt * 1e3:.1f} mS, NF = {10 * np.log10(f_chosen):.3f} dB.")
+    table = np.array(noise_rows)
+    below = table[table[:, 1] < table[:, 2], 0]
+    crossing = f"about gm/ID {below.max():.1f}" if below.size else "nowhere in the range"
+    print("  Reason: at a fixed 4 mA the noise factor rises with gm/ID, because fT falls faster\n"
+          f"  than gm grows, and gm stays below the Cgd-set optimum up to {crossing}. The lowest\n"
+          "  gm/ID that gives the 85 mS target is taken, which also keeps Cgd, and with it the\n"
+          "  Miller shunt at the gate, as small as the target allows.")
+
+    rows = [
+        ("MN1 W / ng / finger", f"{mn1.w * 1e6:.2f} um / {mn1.ng} / {mn1.w / mn1.ng * 1e6:.2f} um"),
+        ("MP1 W / ng / finger", f"{mp1.w * 1e6:.2f} um / {mp1.ng} / {mp1.w / mp1.ng * 1e6:.2f} um"),
+        ("L (both)", f"{L_INPUT * 1e6:.2f} um"),
+        ("VGS MN1 / |VGS| MP1", f"{mn1.point['vgs']:.3f} V / {mp1.point['vgs']:.3f} V"),
+        ("vdsat MN1 / MP1", f"{mn1.point['vdsat']:.3f} V / {mp1.point['vdsat']:.3f} V"),
+        ("gm/ID MN1 / MP1", f"{mn1.point['gm/id']:.2f} / {mp1.point['gm/id']:.2f} 1/V"),
+        ("gm_n / gm_p", f"{mn1.point['gm'] * 1e3:.1f} mS / {mp1.point['gm'] * 1e3:.1f} mS"),
+        ("Cgs_n / Cgs_p", f"{mn1.point['cgs_total'] * fF:.1f} fF / {mp1.point['cgs_total'] * fF:.1f} fF"),
+        ("Cgd_n / Cgd_p", f"{mn1.point['cgd_total'] * fF:.1f} fF / {mp1.point['cgd_total'] * fF:.1f} fF"),
+        ("Cgs_p' (with CC1)", f"{forms['cgs_p_series'] * fF:.1f} fF"),
+        ("Miller factor 1 + gm Zx", f"{forms['miller']:.2f}"),
+        ("Cdeg / Cshunt", f"{forms['c_deg'] * fF:.1f} fF / {forms['c_shunt'] * fF:.1f} fF"),
+        ("Lsn / Lsp", f"{design.lsn * nH:.3f} nH / {design.lsp * nH:.3f} nH "
+                      f"(R {inductor_r(design.lsn):.2f} / {inductor_r(design.lsp):.2f} ohm)"),
+        ("gm_n Lsn / gm_p Lsp", f"{mn1.point['gm'] * design.lsn * 1e12:.1f} / "
+                                f"{mp1.point['gm'] * design.lsp * 1e12:.1f} ps"),
+        ("Lg", f"{design.lg * nH:.3f} nH (R {inductor_r(design.lg):.2f} ohm)"),
+        ("CB", f"{design.cb * 1e12:.3f} pF, w = l = {design.cb_side:.2f} um, "
+               f"bottom plate on rf ({cmim_plate(design.cb_side, kit) * fF:.1f} fF)"),
+        ("CC1", f"{design.cc1 * 1e12:.3f} pF, w = l = {design.cc1_side:.2f} um, "
+                f"bottom plate on gp ({cmim_plate(design.cc1_side, kit) * fF:.1f} fF)"),
+        ("Bank unit (b0)", f"{design.unit_cap(1) * fF:.1f} fF, w = l = {design.unit_side:.2f} um, "
+                           f"bottom plate on the switch"),
+        ("Bank switch (b0)", f"W = {design.unit_switch_w * 1e6:.2f} um, ng = {design.unit_switch_ng}, "
+                             f"L = {L_SWITCH * 1e6:.2f} um, Ron = "
+                             f"{1 / (design.switches[1]['on']['gds'] * design.unit_switch_w / 1e-6):.1f} ohm"),
+        ("Bank b1 / b2", "2 and 4 copies of the b0 unit and switch"),
+        ("Branch Q b0 / b1 / b2", " / ".join(f"{branch_q(design, weight):.1f}" for weight in (1, 2, 4))),
+        ("Resonating C at code 4", f"{c_resonant * fF:.1f} fF (gate-node admittance)"),
+        ("Effective LSB", f"{(design.bank_capacitance(1) - design.bank_capacitance(0)) * fF:.1f} fF "
+                          f"({100 * design.lsb_fraction:.2f} % of it)"),
+        ("Bank at code 0 / 4 / 7", f"{codes[0]['bank_pf'] * 1e3:.1f} / {codes[4]['bank_pf'] * 1e3:.1f}"
+                                   f" / {codes[7]['bank_pf'] * 1e3:.1f} fF"),
+    ]
+    print()
+    print("Input stage at 2.44 GHz")
+    for name, value in rows:
+        print(f"  {name:<26s} {value}")
+
+    # Two-branch form on its own, evaluated on a copy
+    alone = copy.deepcopy(design)
+    set_product(alone, two_branch_product(alone))
+    solve_lg(alone)
+    alone_re = alone.zin(F0, 4).real
+    degeneration = OMEGA0 * max(mn1.point["gm"] * design.lsn, mp1.point["gm"] * design.lsp)
+
+    print()
+    print("Input match, Zin at rfin with the pad")
+    print(f"  The two-branch form alone asks for Lsn = {alone.lsn * nH:.2f} nH and Lsp = "
+          f"{alone.lsp * nH:.2f} nH, where the\n"
+          f"  full network gives Re(Zin) = {alone_re:.1f} ohm. The form needs w gm Ls << 1, and "
+          f"here\n  w gm Ls = {degeneration:.2f}, so Lsn, Lsp and Lg are set on the full small-signal "
+          f"network\n  (quasi-static PSP charges, every inductor loss, CB, pad, bank, Zx).")
+    if reached:
+        print(f"  Re(Zin) reaches {R_TARGET:.0f} ohm at code 4.")
+    else:
+        bare = copy.deepcopy(design)
+        bare.with_bank = False
+        bare_reached = size_inductors(bare)
+        bare_text = (f"reaches {R_TARGET:.0f} ohm" if bare_reached
+                     else f"peaks at {bare.zin(F0, 4).real:.1f} ohm")
+        print(f"  {R_TARGET:.0f} ohm is out of reach at code 4. Re(Zin) peaks at "
+              f"{codes[4]['re_zin_at_resonance']:.1f} ohm, and the inductors sit at that peak.\n"
+              f"  Without the bank on g, Re(Zin) {bare_text} (Lsn {bare.lsn * nH:.2f} nH).")
+    print(f"  {'code':>4s} {'f_res GHz':>10s} {'shift %':>8s} {'Re network':>11s} "
+          f"{'two-branch':>11s} {'spec eq':>8s} {'Zin at 2.44 GHz, network':>26s}")
+    for code, value in codes.items():
+        shift = 100 * (value["resonance_hz"] / codes[4]["resonance_hz"] - 1)
+        z = value["zin_at_f0"]
+        form = closed_forms(design, code)
+        value["two_branch"] = form["two_branch"] + form["inductor_loss"]
+        value["specification"] = form["specification"]
+        print(f"  {code:4d} {value['resonance_hz'] / 1e9:10.4f} {shift:+8.2f} "
+              f"{value['re_zin_at_resonance']:11.2f} {value['two_branch']:11.2f} "
+              f"{value['specification']:8.2f} {z.real:14.2f} {z.imag:+8.2f}j")
+    up = 100 * (codes[0]["resonance_hz"] / codes[4]["resonance_hz"] - 1)
+    down = 100 * (1 - codes[7]["resonance_hz"] / codes[4]["resonance_hz"])
+    print(f"  Re network is taken at each code's own resonance. The two-branch column adds the\n"
+          f"  inductor loss, and the column of the specification's equation (Ls = Lsn || Lsp,\n"
+          f"  bank in Cgs) adds R(Lg).")
+    print(f"  shift up (code 0 against 4) {up:.2f} %, down (code 7 against 4) {down:.2f} %")
+    print(f"  wiring at g {C_WIRE * fF:.0f} fF (estimate), pad {C_PAD * fF:.0f} fF, gate bias "
+          f"resistors {R_BIAS / 1e3:.0f} kohm, bank pull-downs {R_PULLDOWN / 1e3:.0f} kohm, "
+          f"Zx {ZX:.0f} ohm")
+    return forms, up, down
+
+
+def to_json(design, gm_id, c_resonant, codes, forms, up, down, corner, reached):
+    def device(d):
+        p = d.point
+        return {"w_um": d.w * 1e6, "ng": d.ng, "l_um": d.length * 1e6, "vgs": p["vgs"],
+                "gm_id": p["gm/id"], "id_a": p["id"], "gm_s": p["gm"], "gds_s": p["gds"],
+                "cgs_f": p["cgs_total"], "cgd_f": p["cgd_total"], "cdd_f": p["cdd_total"],
+                "vdsat": p["vdsat"]}
+    return {
+        "corner": corner,
+        "frequency_hz": F0,
+        "gm_id": gm_id,
+        "mn1": device(design.mn1),
+        "mp1": device(design.mp1),
+        "lsn_h": design.lsn, "lsp_h": design.lsp, "lg_h": design.lg,
+        "q_inductor": Q_INDUCTOR,
+        "cb_f": design.cb, "cb_side_um": design.cb_side,
+        "cc1_f": design.cc1, "cc1_side_um": design.cc1_side,
+        "bank": {"unit_f": design.unit_cap(1), "unit_side_um": design.unit_side,
+                 "switch_w_um": design.unit_switch_w * 1e6, "switch_ng": design.unit_switch_ng,
+                 "switch_l_um": L_SWITCH * 1e6, "weights": [1, 2, 4], "mid_code": 4,
+                 "lsb_fraction": design.lsb_fraction,
+                 "effective_lsb_f": design.bank_capacitance(1) - design.bank_capacitance(0)},
+        "assumed": {"zx_ohm": ZX, "c_pad_f": C_PAD, "c_wire_f": C_WIRE, "r_bias_ohm": R_BIAS,
+                    "r_pulldown_ohm": R_PULLDOWN},
+        "c_resonant_code4_f": c_resonant,
+        "c_deg_f": forms["c_deg"], "c_shunt_f": forms["c_shunt"], "miller": forms["miller"],
+        "match_reached": reached,
+        "codes": {str(code): {"resonance_hz": v["resonance_hz"],
+                              "re_zin_at_resonance_ohm": v["re_zin_at_resonance"],
+                              "re_zin_two_branch_ohm": v["two_branch"],
+                              "re_zin_specification_ohm": v["specification"],
+                              "zin_at_f0_ohm": [v["zin_at_f0"].real, v["zin_at_f0"].imag],
+                              "bank_f": v["bank_pf"] * 1e-12}
+                  for code, v in codes.items()},
+        "shift_up_pct": up,
+        "shift_down_pct": down,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the input stage of the LNA.")
+    parser.add_argument("--corner", choices=gmid.PROCESSES, default="tt")
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--cap", choices=("typ", "wcs", "bcs"), default="typ")
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--output", type=Path, default=OUTPUT)
+    args = parser.parse_args(argv)
+    try:
+        design, gm_id, noise_rows, c_resonant, codes, reached = size(args.corner, args.temp,
+                                                                      args.cap, args.vdd)
+        forms, up, down = report(design, gm_id, noise_rows, c_resonant, codes, reached)
+    except (SizingError, gmid.TableError, ValueError) as error:
+        print(f"sizing: FAIL {error}", file=sys.stderr)
+        return 1
+    corner = {"process": args.corner, "temp": args.temp, "cap": args.cap, "vdd": args.vdd}
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    args.output.write_text(json.dumps(to_json(design, gm_id, c_resonant, codes, forms, up, down,
+                                              corner, reached), indent=2) + "\n")
+    print(f"\nsizing: wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
