@@ -28,7 +28,7 @@ def two_tones(level_dbm):
 def run_level(code, index, level_dbm):
     stop = SETTLE_S + WINDOW_S
     control = [".control"] + bench.op_lines()
-    control += [f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}", f"write ip3_{index}.raw v(out)", ".endc", ".end"]
+    control += [f"tran {STEP_S:g} {stop + 0.1e-9:g} 0 {STEP_S:g}", f"write ip3_{index}.raw v(out)", ".endc", ".end"]
     deck = spice.deck_head(f"ip3 at {level_dbm:g} dBm") + bench.fixture(code, two_tones(level_dbm))
     log = spice.run(deck + "\n".join(control) + "\n", f"ip3_{index}")
     bench.check_op(log)

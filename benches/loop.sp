@@ -3,39 +3,30 @@ Transresistance loop gain
 * supply
 vsup vdd 0 {vdd}
 
-* stage 1 stand-in, replaced by lna_inverter
-* MN1 and MP1 run at about 4 mA with their sources on ground and their gates at
-* AC ground, so x sees only their drain capacitance (71 fF) and output conductance (3.1 mS).
-xmn1 x gn 0 0 sg13_lv_nmos w=40u l=0.13u ng=10
-xmp1 x gp vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20
-xmn1r gnr gnr 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
-xmp1r gpr gpr vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-ibn vdd gnr 0.4m
-ibp gpr 0 0.4m
-xrgn gnr gn 0 rhigh w=0.5u l=6u b=0
-xrgp gpr gp 0 rhigh w=0.5u l=6u b=0
-xcgn gn 0 cap_cmim w=50u l=50u
-xcgp gp vdd cap_cmim w=50u l=50u
-
-* bias stand-in, replaced by lna_bias
-* The MP2 replica sinks 112 uA rather than 125 uA because it sits at a lower
-* source-drain voltage than MP2, which gains about 11% at typical through DIBL.
-xmp2r gtr gtr vdd vdd sg13_lv_pmos w=25u l=0.13u ng=10
-ibt gtr 0 112u
-* Feed gt through 10 kohm so that CC2 settles in about 0.2 us at cold.
-xrgt gtr gt 0 rhigh w=0.5u l=3u b=0
-xrgf vdd gf 0 rhigh w=0.5u l=6u b=0
-* mirror MN4 at 1/10
-xmn4r vbs vbs 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=1
-ibs vdd vbs 240u
-
-* transresistance stage and follower
+* the LNA from its blocks, as lna_top and lna_core wire them, with fb brought out
+xinv rf g gp x sn sp vdd 0 lna_inverter
+xbank g b2 b1 b0 0 lna_trim_bank
 xtia x fb y gt vdd 0 lna_tia
 xfol y out gf vbs vdd 0 lna_follower
+xbias iref g gp gt gf vbs vdd 0 lna_bias
+xlg rfin rf inductor_q10 l=7.0n
+xlsn sn 0 inductor_q10 l=3.46n
+xlsp vdd sp inductor_q10 l=3.46n
 
-* mixer load
-xcl out 0 cap_cmim w=12.9u l=12.9u
-xrl out 0 0 rppd w=1u l=7.5u b=0
+* reference and mid code
+iref vdd iref 100u
+vb2 nb2 0 {vdd}
+rb2 nb2 b2 1k
+vb1 nb1 0 0
+rb1 nb1 b1 1k
+vb0 nb0 0 0
+rb0 nb0 b0 1k
+
+* source at rest, pad, mixer load
+rsrc rfin 0 50
+cpad rfin 0 100f
+cmix out 0 250f
+rmix out 0 2k
 
 * loop probe between fb and x
 vprobe x fb dc 0 ac 0
@@ -43,7 +34,7 @@ iprobe 0 x dc 0 ac 0
 
 .control
 set num_threads=1
-save x y out fb vprobe#branch
+save x y out fb g vprobe#branch xbias.gnr l.xlsn.l1#branch l.xlsp.l1#branch
 
 * check the operating point
 op
@@ -51,11 +42,14 @@ let vx = v(x)
 let vy = v(y)
 let vo = v(out)
 let dyx = v(y) - v(x)
-echo "op: x $&vx V, y $&vy V, out $&vo V"
-if (vx ge 0.5) and (vx le 0.75) and (abs(dyx) lt 0.15) and (vo ge 0.35) and (vo le 0.7)
+let gate_error = abs(v(g) - v(xbias.gnr))
+let i_mn1 = l.xlsn.l1#branch
+let i_mp1 = l.xlsp.l1#branch
+echo "op: x $&vx V, y $&vy V, out $&vo V, g off its replica by $&gate_error V, MN1 $&i_mn1 A, MP1 $&i_mp1 A"
+if (vx ge 0.5) and (vx le 0.75) and (abs(dyx) lt 0.15) and (vo ge 0.35) and (vo le 0.7) and (gate_error lt 0.02) and (abs(i_mn1 - 4m) lt 0.2m) and (abs(i_mp1 - 4m) lt 0.2m)
   echo "op: in range"
 else
-  echo "error: operating point out of range (x 0.5 to 0.75 V, |y - x| below 0.15 V, out 0.35 to 0.7 V)"
+  echo "error: operating point out of range (x 0.5 to 0.75 V, |y - x| below 0.15 V, out 0.35 to 0.7 V, g within 20 mV of its replica, MN1 and MP1 within 5% of 4 mA)"
   quit 1
 end
 

@@ -24,7 +24,7 @@ def main():
 
     # Run the transient from the operating point
     control = [".control"] + bench.op_lines()
-    control += [f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}", "write tran.raw v(out)", ".endc", ".end"]
+    control += [f"tran {STEP_S:g} {stop + 0.1e-9:g} 0 {STEP_S:g}", "write tran.raw v(out)", ".endc", ".end"]
     deck = spice.deck_head("tran") + bench.fixture(code, source)
     log = spice.run(deck + "\n".join(control) + "\n", "tran")
     bench.check_op(log)

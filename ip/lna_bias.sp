@@ -30,11 +30,11 @@ xmxr xref xref vss vss sg13_lv_nmos w=12.5u l=0.13u ng=5
 
 * Replicas carry their share by KCL, and each servo holds its drain at the x reference.
 * A diode replica sits at VGS rather than at V(x), and misses by up to 15% at the supply corners.
-* MN1 replica at 1/10, fed by a copy of the MP1 replica at the same drain voltage, so 400 uA exactly
+* MN1 replica at 1/10 (2.5 um fingers as MN1), fed by a copy of the MP1 replica at the same drain voltage, so 400 uA exactly
 * 53 ohm: the source drop of Lsn (5.3 ohm) at 1/10 current
 xmp1c xn1 gpr spc vdd sg13_lv_pmos w=25u l=0.13u ng=10
 xrs3 vdd spc vss rppd w=3.75u l=0.5u
-xmn1r xn1 gnr sn1 vss sg13_lv_nmos w=22u l=0.13u ng=9
+xmn1r xn1 gnr sn1 vss sg13_lv_nmos w=22.5u l=0.13u ng=9
 xrs1 sn1 vss vss rppd w=3.75u l=0.5u
 xsv1 xn1 xref gnr tail1 vdd vss lna_bias_servo
 xcomp1 gnr vss cap_cmim w=20u l=20u

@@ -18,24 +18,35 @@ OMEGA0 = 2 * np.pi * F0
 ID_INPUT = 4.0e-3
 GM_TARGET = 85e-3
 GMID_RANGE = (10.0, 14.0)
+PMOS_GMID_STEP = 0.25
 L_INPUT = 0.13e-6
 L_SWITCH = 0.13e-6
 VDS_INPUT = 0.6
 FINGER = 2.5e-6
-ZX = 20.0
 Q_INDUCTOR = 10.0
 R_TARGET = 50.0
+R_MARGIN = 0.10
 C_PAD = 100e-15
-C_WIRE = 20e-15
 CB_TARGET = 5e-12
 CC1_RATIO = 8.0
-R_BIAS = 15e3
-R_PULLDOWN = 200e3
+R_BIAS = 20e3
+R_PULLDOWN = 50e3
 R_CMIM = 55e-3
 Q_SWITCH_MIN = 20.0
 LSB_FRACTION = 0.07
 SHIFT_DOWN_MIN = 6.5
 SEARCH_RANGE = (1.2e9, 4.0e9)
+
+# Wire loads, estimated, as placed in the cells
+C_WIRE_G = 25e-15
+C_WIRE_GP = 10e-15
+C_WIRE_X = 20e-15
+
+# Transresistance stage run
+IREF = 100e-6
+C_MIXER, R_MIXER = 250e-15, 2e3
+ZX_SWEEP = (1.0e9, 4.2e9, 161)
+TIA_CELLS = ("lna_tia", "lna_follower", "lna_bias")
 
 # Long-channel noise parameters, as in Stenman's noise figure table (section 2.7.3)
 GAMMA, DELTA, ALPHA, C_CORRELATION = 2 / 3, 4 / 3, 1.0, 0.4
@@ -43,6 +54,7 @@ GAMMA, DELTA, ALPHA, C_CORRELATION = 2 / 3, 4 / 3, 1.0, 0.4
 MODELS = gmid.MODELS
 MAGIC_EXTRACT = gmid.KIT / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
 OUTPUT = gmid.ROOT / "build" / "sizing.json"
+CELLS = gmid.ROOT / "ip"
 
 
 class SizingError(RuntimeError):
@@ -131,10 +143,88 @@ def fingers(width):
     return ng * finger, ng
 
 
-def input_device(name, table, gm_id):
-    width = ID_INPUT / (gmid.lookup(table, "id", gm_id, length=L_INPUT, vds=VDS_INPUT) / 1e-6)
+def input_device(name, table, gm_id, vds=VDS_INPUT):
+    width = ID_INPUT / (gmid.lookup(table, "id", gm_id, length=L_INPUT, vds=vds) / 1e-6)
     width, ng = fingers(width)
-    return Device(name, table, width, ng, L_INPUT, VDS_INPUT).at_current(ID_INPUT)
+    return Device(name, table, width, ng, L_INPUT, vds).at_current(ID_INPUT)
+
+
+# Transresistance stage
+
+@dataclass
+class Transresistance:
+    frequency: np.ndarray
+    y_alone: np.ndarray
+    z_loaded: np.ndarray
+    c_stage1: float
+    v_x: float
+    v_y: float
+    v_gt: float
+    v_out: float
+
+    def admittance(self, frequency):
+        real = np.interp(frequency, self.frequency, self.y_alone.real)
+        imag = np.interp(frequency, self.frequency, self.y_alone.imag)
+        return real + 1j * imag
+
+    def zx(self, frequency=F0):
+        real = np.interp(frequency, self.frequency, self.z_loaded.real)
+        imag = np.interp(frequency, self.frequency, self.z_loaded.imag)
+        return real + 1j * imag
+
+
+def transresistance(process, temp, cap_corner, vdd, c_stage1):
+    """Impedance at x of the drawn transresistance stage, follower, mixer load and bias."""
+    folder = gmid.TABLE_DIR / f"run_tia_{gmid.corner_name(process, temp)}"
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("op.txt", "alone.txt", "loaded.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    start, stop, points = ZX_SWEEP
+    lines = [f"* Transresistance stage input at {process} {temp:g} C",
+             f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+             f".lib {MODELS}/cornerRES.lib res_{cap_corner}",
+             f".lib {MODELS}/cornerCAP.lib cap_{cap_corner}",
+             f".temp {temp:g}"]
+    lines += [f".include {CELLS / (cell + '.sp')}" for cell in TIA_CELLS]
+    lines += [
+        "xtia x x y gt vdd 0 lna_tia",
+        "xfol y out gf vbs vdd 0 lna_follower",
+        "xbias iref g gp gt gf vbs vdd 0 lna_bias",
+        f"vdd vdd 0 {vdd:g}",
+        f"iref vdd iref {IREF:g}",
+        f"cmix out 0 {C_MIXER:g}",
+        f"rmix out 0 {R_MIXER:g}",
+        "ix 0 x dc 0 ac 1",
+        "* stage-1 drain and wire capacitance, left out of the first sweep",
+        "cx x 0 1e-21",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "wrdata op.txt v(x) v(y) v(gt) v(out)",
+        f"ac lin {points} {start:g} {stop:g}",
+        "wrdata alone.txt real(v(x)) imag(v(x))",
+        f"alter cx c={c_stage1:.6g}",
+        f"ac lin {points} {start:g} {stop:g}",
+        "wrdata loaded.txt real(v(x)) imag(v(x))",
+        ".endc",
+        ".end",
+    ]
+    (folder / "tia.sp").write_text("\n".join(lines) + "\n")
+    gmid.write_spiceinit(folder)
+    gmid.run_ngspice(folder, "tia.sp")
+
+    op = gmid.read_wrdata(folder / "op.txt", 1)
+    alone = gmid.read_wrdata(folder / "alone.txt", points)
+    loaded = gmid.read_wrdata(folder / "loaded.txt", points)
+    z_alone = alone["real(v(x))"] + 1j * alone["imag(v(x))"]
+    z_loaded = loaded["real(v(x))"] + 1j * loaded["imag(v(x))"]
+    stage = Transresistance(alone["frequency"], 1 / z_alone, z_loaded, c_stage1,
+                            op["v(x)"][0], op["v(y)"][0], op["v(gt)"][0], op["v(out)"][0])
+    if not 0.3 < stage.v_x < vdd - 0.3:
+        raise SizingError(f"x sits at {stage.v_x:.3f} V, off the stage's operating point")
+    return stage
 
 
 # Small-signal network
@@ -207,6 +297,7 @@ class Design:
     mp1: Device
     kit: dict
     switches: dict
+    tia: Transresistance = None
     lsn: float = 2e-9
     lsp: float = 2e-9
     lg: float = 3e-9
@@ -217,6 +308,7 @@ class Design:
     unit_switch_ng: int = 4
     lsb_fraction: float = LSB_FRACTION
     with_bank: bool = True
+    plates: bool = False
 
     @property
     def cb(self):
@@ -233,7 +325,8 @@ class Design:
         # Top plate on g, bottom plate on the switch drain
         bottom = f"bank{tag}"
         net.series_rc("g", bottom, R_CMIM / weight, self.unit_cap(weight))
-        net.capacitor(bottom, "0", weight * cmim_plate(self.unit_side, self.kit))
+        if self.plates:
+            net.capacitor(bottom, "0", weight * cmim_plate(self.unit_side, self.kit))
         net.admittance(bottom, "0", 1 / R_PULLDOWN)
         switch = self.switches[weight]["on" if on else "off"]
         jw = 1j * net.omega
@@ -245,12 +338,15 @@ class Design:
         net.transistor("x", "gp", "sp", self.mp1.point)
         net.series_rl("sn", "0", inductor_r(self.lsn), self.lsn)
         net.series_rl("sp", "0", inductor_r(self.lsp), self.lsp)
-        net.admittance("x", "0", 1 / ZX)
+        net.admittance("x", "0", self.tia.admittance(net.omega / (2 * np.pi)))
+        net.capacitor("x", "0", C_WIRE_X)
         net.series_rc("g", "gp", R_CMIM, self.cc1)
-        net.capacitor("gp", "0", cmim_plate(self.cc1_side, self.kit))
+        if self.plates:
+            net.capacitor("gp", "0", cmim_plate(self.cc1_side, self.kit))
         net.admittance("g", "0", 1 / R_BIAS)
         net.admittance("gp", "0", 1 / R_BIAS)
-        net.capacitor("g", "0", C_WIRE)
+        net.capacitor("g", "0", C_WIRE_G)
+        net.capacitor("gp", "0", C_WIRE_GP)
         if self.with_bank:
             for bit, weight in ((2, 4), (1, 2), (0, 1)):
                 self.bank_branch(net, weight, bool(code >> bit & 1), bit)
@@ -259,7 +355,8 @@ class Design:
         net = Network(2 * np.pi * frequency)
         net.capacitor("rfin", "0", C_PAD)
         net.series_rl("rfin", "rf", inductor_r(self.lg), self.lg)
-        net.capacitor("rf", "0", cmim_plate(self.cb_side, self.kit))
+        if self.plates:
+            net.capacitor("rf", "0", cmim_plate(self.cb_side, self.kit))
         net.series_rc("rf", "g", R_CMIM, self.cb)
         self.gate_side(net, code)
         return net.solve("rfin")
@@ -353,12 +450,12 @@ def closed_forms(design, code=4):
     cgs_n, cgs_p = mn1["cgs_total"], mp1["cgs_total"]
     cgs_p_series = series(cgs_p, design.cc1)
     cgd = mn1["cgd_total"] + mp1["cgd_total"]
-    miller = 1 + (gm_n + gm_p) * ZX
+    miller = (1 + (gm_n + gm_p) * design.tia.zx(F0)).real
     c_bank = design.bank_capacitance(code)
-    c_plates = cmim_plate(design.cc1_side, design.kit)
+    c_plates = cmim_plate(design.cc1_side, design.kit) if design.plates else 0.0
     c_gate_bulk = mn1["cgb"] + mp1["cgb"]
     c_deg = cgs_n + cgs_p_series
-    c_shunt = c_bank + cgd * miller + c_plates + C_WIRE + c_gate_bulk
+    c_shunt = c_bank + cgd * miller + c_plates + C_WIRE_G + C_WIRE_GP + c_gate_bulk
     c_total = c_deg + c_shunt
     r_sn, r_sp = inductor_r(design.lsn), inductor_r(design.lsp)
     two_branch = (gm_n * design.lsn * cgs_n + gm_p * design.lsp * cgs_p_series) / c_total**2
@@ -466,9 +563,9 @@ def apply_operating_points(design, process, temp, vdd):
     # overstate Cgd of the wide devices by about 10 %.
     devices = {
         "mn1": ("sg13_lv_nmos", design.mn1.w, design.mn1.ng, L_INPUT,
-                design.mn1.point["vgs"], VDS_INPUT),
+                design.mn1.point["vgs"], design.mn1.vds),
         "mp1": ("sg13_lv_pmos", design.mp1.w, design.mp1.ng, L_INPUT,
-                design.mp1.point["vgs"], VDS_INPUT),
+                design.mp1.point["vgs"], design.mp1.vds),
     }
     for weight in (1, 2, 4):
         for state, vgs in (("on", vdd), ("off", 0.0)):
