@@ -1,33 +1,43 @@
 # sickle-front
 
-PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-MAIN_BENCHES := sparam noise tran supply loop ip3
+VENV := .venv/ready
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+PYTHON := $(CURDIR)/.venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_BENCHES := sparam noise tran ip3 supply loop
 
-.PHONY: all typ sizing tables test pytest signoff pending crossings clean
+.PHONY: all typ sizing tables plots test pytest signoff pending clean
 
 # Main job: the whole amplifier at the typical corner
 all: typ
 
-typ:
+typ: $(VENV)
 	@for bench in $(MAIN_BENCHES); do \
 	  signoff sim signoff/sickle.toml $$bench --corner typ --samples 0 || exit 1; \
 	done
 
-sizing:
+$(VENV): requirements.txt scripts/setup.sh
+	bash scripts/setup.sh
+	touch $@
+
+sizing: $(VENV)
 	$(PYTHON) -m sickle.sizing
 
-tables:
+tables: $(VENV)
 	$(PYTHON) -m sickle.gmid
+
+plots: $(VENV)
+	signoff sim signoff/sickle.toml sparam --corner typ --samples 0
+	signoff sim signoff/sickle.toml noise --corner typ --samples 0
+	$(PYTHON) -m sickle.plots
 
 test: pytest signoff pending
 
-pytest:
+pytest: $(VENV)
 	$(PYTHON) -m pytest -v tests
 
-# Sign-off: the verdict is the last line of each run
-signoff:
+# Sign-off: only a last line of SIGNOFF PASS is signed off
+signoff: $(VENV)
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

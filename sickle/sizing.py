@@ -187,9 +187,9 @@ def transresistance(process, temp, cap_corner, vdd, c_stage1):
              f".temp {temp:g}"]
     lines += [f".include {CELLS / (cell + '.sp')}" for cell in TIA_CELLS]
     lines += [
-        "xtia x x y gt vdd 0 lna_tia",
+        "xtia x x y gate2 vdd 0 lna_tia",
         "xfol y out gf vbs vdd 0 lna_follower",
-        "xbias iref g gp gt gf vbs vdd 0 lna_bias",
+        "xbias iref g gp gate2 gf vbs vdd 0 lna_bias",
         f"vdd vdd 0 {vdd:g}",
         f"iref vdd iref {IREF:g}",
         f"cmix out 0 {C_MIXER:g}",
@@ -202,7 +202,7 @@ def transresistance(process, temp, cap_corner, vdd, c_stage1):
         "set wr_singlescale",
         "set wr_vecnames",
         "op",
-        "wrdata op.txt v(x) v(y) v(gt) v(out)",
+        "wrdata op.txt v(x) v(y) v(gate2) v(out)",
         f"ac lin {points} {start:g} {stop:g}",
         "wrdata alone.txt real(v(x)) imag(v(x))",
         f"alter cx c={c_stage1:.6g}",
@@ -221,7 +221,7 @@ def transresistance(process, temp, cap_corner, vdd, c_stage1):
     z_alone = alone["real(v(x))"] + 1j * alone["imag(v(x))"]
     z_loaded = loaded["real(v(x))"] + 1j * loaded["imag(v(x))"]
     stage = Transresistance(alone["frequency"], 1 / z_alone, z_loaded, c_stage1,
-                            op["v(x)"][0], op["v(y)"][0], op["v(gt)"][0], op["v(out)"][0])
+                            op["v(x)"][0], op["v(y)"][0], op["v(gate2)"][0], op["v(out)"][0])
     if not 0.3 < stage.v_x < vdd - 0.3:
         raise SizingError(f"x sits at {stage.v_x:.3f} V, off the stage's operating point")
     return stage
@@ -483,9 +483,8 @@ def two_branch_product(design):
     return target * forms["c_total"]**2 / slope
 
 
-def set_product(design, product):
-    design.lsn = product / design.mn1.point["gm"]
-    design.lsp = product / design.mp1.point["gm"]
+def set_inductance(design, inductance):
+    design.lsn = design.lsp = inductance
 
 
 def solve_lg(design):
@@ -498,38 +497,43 @@ def solve_lg(design):
     design.lg = brentq(imaginary, low, high, xtol=1e-15)
 
 
-def matched_re(design, product):
-    set_product(design, product)
+def matched_re(design, inductance):
+    set_inductance(design, inductance)
     solve_lg(design)
     return design.zin(F0, 4).real
 
 
+def re_zin_peak(design):
+    grid = np.geomspace(0.3e-9, 15e-9, 48)
+    values = np.array([matched_re(design, inductance) for inductance in grid])
+    k = int(np.argmax(values))
+    if k in (0, grid.size - 1):
+        raise SizingError("Re(Zin) peaks at the edge of the inductor range")
+    peak = minimize_scalar(lambda inductance: -matched_re(design, inductance),
+                           bounds=(grid[k - 1], grid[k + 1]), method="bounded",
+                           options={"xatol": 1e-14})
+    return peak.x, -peak.fun, grid, values
+
+
 def size_inductors(design):
-    """Set equal gm L in both halves from the full network, and Lg with them.
+    """Set Lsn = Lsp and Lg on the full network.
 
     Returns True when Re(Zin) reaches 50 ohm, else the inductors sit at the peak of Re(Zin).
     """
-    gm_mean = (design.mn1.point["gm"] + design.mp1.point["gm"]) / 2
-    grid = np.geomspace(0.3e-9, 15e-9, 48) * gm_mean
-    values = np.array([matched_re(design, a) for a in grid])
+    grid = np.geomspace(0.3e-9, 15e-9, 48)
+    values = np.array([matched_re(design, inductance) for inductance in grid])
     above = np.flatnonzero(values >= R_TARGET)
     if above.size:
         k = above[0]
         if k == 0:
             raise SizingError("Re(Zin) is above 50 ohm at the smallest source inductor")
-        product = brentq(lambda a: matched_re(design, a) - R_TARGET, grid[k - 1], grid[k],
-                         xtol=1e-16)
+        inductance = brentq(lambda value: matched_re(design, value) - R_TARGET, grid[k - 1],
+                            grid[k], xtol=1e-14)
         reached = True
     else:
-        k = int(np.argmax(values))
-        if k in (0, grid.size - 1):
-            raise SizingError("Re(Zin) peaks at the edge of the inductor range")
-        peak = minimize_scalar(lambda a: -matched_re(design, a),
-                               bounds=(grid[k - 1], grid[k + 1]), method="bounded",
-                               options={"xatol": 1e-16})
-        product = peak.x
+        inductance, _, _, _ = re_zin_peak(design)
         reached = False
-    matched_re(design, product)
+    matched_re(design, inductance)
     return reached
 
 
