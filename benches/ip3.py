@@ -1,8 +1,6 @@
 # Two-tone IIP3 bench
 
 import math
-import sys
-
 from sickle import bench, rf, spice
 from sickle.raw import read_raw
 
@@ -55,8 +53,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, ValueError) as error:
-        print(f"ip3 failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_bench("ip3", main)

@@ -1,7 +1,5 @@
 # Noise figure bench
 
-import sys
-
 import numpy as np
 
 from sickle import bench, rf, spice
@@ -31,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, ValueError) as error:
-        print(f"noise failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_bench("noise", main)

@@ -1,7 +1,5 @@
 # S-parameter bench
 
-import sys
-
 import numpy as np
 
 from sickle import bench, rf, spice
@@ -115,8 +113,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, ValueError) as error:
-        print(f"sparam failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_bench("sparam", main)

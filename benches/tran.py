@@ -1,8 +1,6 @@
 # Transient gain bench
 
 import math
-import sys
-
 from sickle import bench, rf, spice
 from sickle.raw import read_raw
 
@@ -37,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, ValueError) as error:
-        print(f"tran failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_bench("tran", main)

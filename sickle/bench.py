@@ -1,6 +1,6 @@
 # Testbench fixture, operating-point check and trim sweep
 
-import os
+import sys
 
 import numpy as np
 
@@ -147,5 +147,10 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def corner_label():
-    return os.environ.get("SIGNOFF_CORNER", "?")
+def run_bench(name, main):
+    """Run a command bench; a failed simulation or measurement exits non-zero."""
+    try:
+        main()
+    except (spice.SpiceError, ValueError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -18,7 +18,8 @@ OMEGA0 = 2 * np.pi * F0
 ID_INPUT = 4.0e-3
 GM_TARGET = 85e-3
 GMID_RANGE = (10.0, 14.0)
-PMOS_GMID_STEP = 0.25
+PMOS_GMID_STEP = 0.125
+PMOS_GMID_FLOOR = 7.0
 L_INPUT = 0.13e-6
 L_SWITCH = 0.13e-6
 VDS_INPUT = 0.6
@@ -36,6 +37,11 @@ Q_SWITCH_MIN = 20.0
 LSB_FRACTION = 0.07
 SHIFT_DOWN_MIN = 6.5
 SEARCH_RANGE = (1.2e9, 4.0e9)
+
+# Bank and source inductors as drawn on the first cut, held when MP1 is narrowed
+HELD_UNIT_SIDE = 6.26
+HELD_SWITCH_W, HELD_SWITCH_NG = 12e-6, 4
+HELD_LS = 3.46e-9
 
 # Wire loads, estimated, as placed in the cells
 C_WIRE_G = 25e-15
@@ -166,6 +172,9 @@ class Transresistance:
         real = np.interp(frequency, self.frequency, self.y_alone.real)
         imag = np.interp(frequency, self.frequency, self.y_alone.imag)
         return real + 1j * imag
+
+    def zx_with(self, c_stage1, frequency=F0):
+        return 1 / (self.admittance(frequency) + 2j * np.pi * frequency * c_stage1)
 
     def zx(self, frequency=F0):
         real = np.interp(frequency, self.frequency, self.z_loaded.real)
@@ -472,14 +481,14 @@ def closed_forms(design, code=4):
     }
 
 
-def two_branch_product(design):
-    # gm L of each half that puts the two-branch form plus inductor loss at 50 ohm
+def two_branch_inductance(design):
+    # Lsn = Lsp that puts the two-branch form plus inductor loss at 50 ohm
     forms = closed_forms(design)
-    mn1 = design.mn1.point
+    mn1, mp1 = design.mn1.point, design.mp1.point
     cgs_n, cgs_p_series = mn1["cgs_total"], forms["cgs_p_series"]
     target = R_TARGET - inductor_r(design.lg)
-    slope = (cgs_n + cgs_p_series
-             + OMEGA0 / Q_INDUCTOR * (cgs_n**2 / mn1["gm"] + cgs_p_series**2 / design.mp1.point["gm"]))
+    slope = (mn1["gm"] * cgs_n + mp1["gm"] * cgs_p_series
+             + OMEGA0 / Q_INDUCTOR * (cgs_n**2 + cgs_p_series**2))
     return target * forms["c_total"]**2 / slope
 
 
@@ -537,12 +546,16 @@ def size_inductors(design):
     return reached
 
 
-def converge(design):
+def converge(design, size_the_bank=True):
     for _ in range(60):
         before = np.array([design.lsn, design.lsp, design.lg, design.unit_side])
         c_resonant = design.gate_admittance(F0, 4).imag / OMEGA0
-        size_bank(design, c_resonant)
-        reached = size_inductors(design)
+        if size_the_bank:
+            size_bank(design, c_resonant)
+            reached = size_inductors(design)
+        else:
+            solve_lg(design)
+            reached = design.zin(F0, 4).real >= R_TARGET
         after = np.array([design.lsn, design.lsp, design.lg, design.unit_side])
         if np.all(np.abs(after / before - 1) < 1e-4):
             return c_resonant, reached
@@ -588,7 +601,84 @@ def apply_operating_points(design, process, temp, vdd):
             design.switches[weight][state] = {key: value / width_um for key, value in point.items()}
 
 
-def size(process="tt", temp=27.0, cap_corner="typ", vdd=1.2):
+def choose_pmos(design, table, gm_id, corner):
+    """Lower MP1's gm/ID until its Miller-scaled Cgd is no longer the largest shunt at g."""
+    process, temp, _, vdd = corner
+    c_bank = design.bank_capacitance(4)
+    rows = []
+    chosen = None
+    candidates = np.arange(gm_id, PMOS_GMID_FLOOR - 1e-9, -PMOS_GMID_STEP)
+    for candidate in candidates:
+        trial = copy.deepcopy(design)
+        trial.mp1 = input_device("MP1", table, candidate, vds=design.mp1.vds)
+        apply_operating_points(trial, process, temp, vdd)
+        mn1, mp1 = trial.mn1.point, trial.mp1.point
+        zx = trial.tia.zx_with(stage1_drain(trial))
+        miller = (1 + (mn1["gm"] + mp1["gm"]) * zx).real
+        inductance, peak, _, _ = re_zin_peak(trial)
+        noise, _, _ = noise_factor(trial.mn1, trial.mp1)
+        rows.append({"gm_id": candidate, "w": trial.mp1.w, "ng": trial.mp1.ng, "gm": mp1["gm"],
+                     "cgd": mp1["cgd_total"], "miller_cgd": miller * mp1["cgd_total"],
+                     "bank": c_bank, "peak": peak, "peak_l": inductance, "noise": noise})
+        if rows[-1]["miller_cgd"] <= c_bank:
+            chosen = trial.mp1
+            break
+    if chosen is None:
+        raise SizingError("MP1's Miller-scaled Cgd stays above the bank at every gm/ID tried")
+    design.mp1 = chosen
+    apply_operating_points(design, process, temp, vdd)
+    return rows
+
+
+def stage1_drain(design):
+    return design.mn1.point["cdd_total"] + design.mp1.point["cdd_total"] + C_WIRE_X
+
+
+def drain_voltages(design, vdd):
+    # Place MN1 and MP1 at the drain voltages that x and the inductor drops give them
+    drop = ID_INPUT * inductor_r(design.lsn)
+    design.mn1.vds = design.tia.v_x - drop
+    design.mp1.vds = vdd - ID_INPUT * inductor_r(design.lsp) - design.tia.v_x
+    design.mn1.at_current(ID_INPUT)
+    design.mp1.at_current(ID_INPUT)
+
+
+def settle(design, corner, size_the_bank):
+    # Table values first, then .op values of the drawn sizes until the sizes stop moving
+    process, temp, cap_corner, vdd = corner
+    previous = None
+    for round_ in range(1, 6):
+        if size_the_bank:
+            design.cc1_side = cmim_side(CC1_RATIO * design.mp1.point["cgs_total"], design.kit)
+        task = "CC1, bank, Lsn, Lsp and Lg" if size_the_bank else "Lg, the rest held"
+        print(f"sizing: round {round_}, {task}", flush=True)
+        while True:
+            c_resonant, reached = converge(design, size_the_bank)
+            codes = evaluate_codes(design, (0, 4, 7))
+            down = 100 * (1 - codes[7]["resonance_hz"] / codes[4]["resonance_hz"])
+            if down >= SHIFT_DOWN_MIN:
+                break
+            if not size_the_bank:
+                raise SizingError(f"the held bank gives {down:.2f} % down, under "
+                                  f"{SHIFT_DOWN_MIN} %")
+            print(f"sizing: {down:.2f} % down at LSB {100 * design.lsb_fraction:.2f} %, "
+                  "raising it", flush=True)
+            design.lsb_fraction += 0.0025
+            if design.lsb_fraction > 0.2:
+                raise SizingError("trim range not reached with an LSB of 20 %")
+        sizes = (design.unit_switch_w, design.unit_switch_ng, design.cc1_side)
+        if sizes == previous:
+            return c_resonant, reached
+        previous = sizes
+        print("sizing: .op of MN1, MP1 and the bank switches as drawn, Zx by .ac", flush=True)
+        drain_voltages(design, vdd)
+        apply_operating_points(design, process, temp, vdd)
+        design.tia = transresistance(process, temp, cap_corner, vdd, stage1_drain(design))
+    raise SizingError("sizes did not settle")
+
+
+def size(process="tt", temp=27.0, cap_corner="typ", vdd=1.2, plates=False):
+    corner = (process, temp, cap_corner, vdd)
     print(f"sizing: tables for {process} {temp:g} C", flush=True)
     tables = {"n": gmid.load("sg13_lv_nmos", process, temp),
               "p": gmid.load("sg13_lv_pmos", process, temp)}
@@ -603,35 +693,30 @@ def size(process="tt", temp=27.0, cap_corner="typ", vdd=1.2):
     states = {"on": dict(switch.at_vgs(vdd).point), "off": dict(switch.at_vgs(0.0).point)}
     switches = {weight: dict(states) for weight in (1, 2, 4)}
 
-    design = Design(mn1, mp1, kit, switches)
+    design = Design(mn1, mp1, kit, switches, plates=plates)
     design.cb_side = cmim_side(CB_TARGET, kit)
 
-    # Table values first, then .op values of the drawn sizes until the switch stops moving
-    for round_ in range(1, 6):
-        design.cc1_side = cmim_side(CC1_RATIO * design.mp1.point["cgs_total"], kit)
-        print(f"sizing: round {round_}, bank, Lsn, Lsp and Lg", flush=True)
-        while True:
-            c_resonant, reached = converge(design)
-            codes = evaluate_codes(design, (0, 4, 7))
-            down = 100 * (1 - codes[7]["resonance_hz"] / codes[4]["resonance_hz"])
-            if down >= SHIFT_DOWN_MIN:
-                break
-            print(f"sizing: {down:.2f} % down at LSB {100 * design.lsb_fraction:.2f} %, "
-                  "raising it", flush=True)
-            design.lsb_fraction += 0.0025
-            if design.lsb_fraction > 0.2:
-                raise SizingError("trim range not reached with an LSB of 20 %")
-        sizes = (design.unit_switch_w, design.unit_switch_ng)
-        if round_ > 1 and sizes == previous:
-            break
-        previous = sizes
-        print("sizing: .op of MN1, MP1 and the bank switches as drawn", flush=True)
-        apply_operating_points(design, process, temp, vdd)
-    else:
-        raise SizingError("bank switch size did not settle")
+    print("sizing: Zx of the transresistance stage by .ac", flush=True)
+    design.tia = transresistance(process, temp, cap_corner, vdd, stage1_drain(design))
+    drain_voltages(design, vdd)
+
+    print("sizing: both halves at equal gm/ID", flush=True)
+    settle(design, corner, size_the_bank=True)
+    equal = copy.deepcopy(design)
+
+    # Hold the bank and Ls as drawn, then narrow MP1 against that bank
+    design.unit_side = HELD_UNIT_SIDE
+    design.unit_switch_w, design.unit_switch_ng = HELD_SWITCH_W, HELD_SWITCH_NG
+    set_inductance(design, HELD_LS)
+    apply_operating_points(design, process, temp, vdd)
+    solve_lg(design)
+
+    print("sizing: narrowing MP1", flush=True)
+    pmos_rows = choose_pmos(design, tables["p"], gm_id, corner)
+    c_resonant, reached = settle(design, corner, size_the_bank=False)
 
     codes = evaluate_codes(design)
-    return design, gm_id, noise_rows, c_resonant, codes, reached
+    return design, equal, gm_id, noise_rows, pmos_rows, c_resonant, codes, reached
 
 
 # Report
@@ -641,35 +726,72 @@ def branch_q(design, weight):
     return 1 / (OMEGA0 * ron * design.unit_cap(weight))
 
 
-def report(design, gm_id, noise_rows, c_resonant, codes, reached):
+def lumped_resonance(design, code, c_gate):
+    # Series loop of Lg, Lsn || Lsp and CB with the given gate capacitance, pad left out
+    inductance = design.lg + series(design.lsn, design.lsp)
+    return 1 / (2 * np.pi * np.sqrt(inductance * series(design.cb, c_gate)))
+
+
+def reference_columns(design, code):
+    form = closed_forms(design, code)
+    mn1, mp1 = design.mn1.point, design.mp1.point
+    cgd = mn1["cgd_total"] + mp1["cgd_total"]
+    cgs_node = mn1["cgs_total"] + form["cgs_p_series"] + form["c_bank"]
+    return {
+        "two_branch": {"resonance_hz": lumped_resonance(design, code, form["c_total"]),
+                       "re_zin_ohm": form["two_branch"] + form["inductor_loss"]},
+        "specification": {"resonance_hz": lumped_resonance(design, code, cgs_node + cgd),
+                          "re_zin_ohm": form["specification"]},
+    }
+
+
+def report(design, equal, gm_id, noise_rows, pmos_rows, c_resonant, codes, reached):
     forms = closed_forms(design)
     mn1, mp1 = design.mn1, design.mp1
     kit = design.kit
+    tia = design.tia
     fF, nH = 1e15, 1e9
 
     print()
-    print("gm/ID choice at 4.0 mA a half, noise factor from Stenman equation 2.96 "
-          "(Rg = 50 ohm, long-channel gamma, delta, alpha, fT = gm / 2 pi Cgs)")
+    print("NMOS gm/ID at 4.0 mA a half, noise factor from Stenman equation 2.96 "
+          "(Rg = 50 ohm, long-channel gamma, delta, alpha, fT = gm / 2 pi Cgs), both halves equal")
     print(f"  {'gm/ID':>6s} {'gm mS':>7s} {'gm_opt mS':>10s} {'fT GHz':>7s} {'NF dB':>6s}")
     for row in noise_rows:
         print(f"  {row[0]:6.1f} {row[1] * 1e3:7.1f} {row[2] * 1e3:10.1f} {row[3] / 1e9:7.1f} "
               f"{10 * np.log10(row[4]):6.3f}")
-    f_chosen, gm_opt, _ = noise_factor(mn1, mp1)
-    gm = mn1.point["gm"] + mp1.point["gm"]
-    print(f"  chosen gm/ID {gm_id:.2f} for both halves: gm = {gm * 1e3:.1f} mS, "
-          f"gm_opt = {gm_opt * 1e3:.1f} mS, NF = {10 * np.log10(f_chosen):.3f} dB.")
     table = np.array(noise_rows)
     below = table[table[:, 1] < table[:, 2], 0]
     crossing = f"about gm/ID {below.max():.1f}" if below.size else "nowhere in the range"
-    print("  Reason: at a fixed 4 mA the noise factor rises with gm/ID, because fT falls faster\n"
-          f"  than gm grows, and gm stays below the Cgd-set optimum up to {crossing}. The lowest\n"
-          "  gm/ID that gives the 85 mS target is taken, which also keeps Cgd, and with it the\n"
-          "  Miller shunt at the gate, as small as the target allows.")
+    print(f"  MN1 takes gm/ID {gm_id:.2f}, the lowest that gives the 85 mS target with equal halves.\n"
+          "  At a fixed 4 mA the noise factor rises with gm/ID, because fT falls faster than gm\n"
+          f"  grows, and gm stays below the Cgd-set optimum up to {crossing}.")
+
+    print()
+    print("MP1 gm/ID against the shunt capacitance at g (bank held, code 4)")
+    print(f"  {'gm/ID':>6s} {'W um':>7s} {'ng':>4s} {'gm_p mS':>8s} {'Cgd_p fF':>9s} "
+          f"{'Miller Cgd_p fF':>16s} {'bank fF':>8s} {'peak Re ohm':>12s} {'NF dB':>6s}")
+    for row in pmos_rows:
+        print(f"  {row['gm_id']:6.3f} {row['w'] * 1e6:7.1f} {row['ng']:4d} {row['gm'] * 1e3:8.1f} "
+              f"{row['cgd'] * fF:9.1f} {row['miller_cgd'] * fF:16.1f} {row['bank'] * fF:8.1f} "
+              f"{row['peak']:12.2f} {10 * np.log10(row['noise']):6.3f}")
+    print(f"  Rule: MP1 takes the highest gm/ID, in steps of {PMOS_GMID_STEP} down from MN1's, at which its\n"
+          "  Cgd times Re(1 + gm Zx) is no larger than the bank at code 4. At equal gm/ID that\n"
+          "  Miller term is the largest shunt capacitance at g, about twice the bank. Narrowing\n"
+          "  MP1 costs gm and about 0.05 dB of noise figure by equation 2.96, and it raises the\n"
+          "  Re(Zin) peak by about 1 ohm on the network.")
+
+    held_lsb = design.bank_capacitance(1) - design.bank_capacitance(0)
+    peak_design = copy.deepcopy(design)
+    peak_l, peak_re, _, _ = re_zin_peak(peak_design)
+    zx_tia = 1 / tia.admittance(F0)
+    zx = tia.zx(F0)
+    plate_text = "estimated from the extraction rules" if design.plates else "none in the schematic"
 
     rows = [
         ("MN1 W / ng / finger", f"{mn1.w * 1e6:.2f} um / {mn1.ng} / {mn1.w / mn1.ng * 1e6:.2f} um"),
         ("MP1 W / ng / finger", f"{mp1.w * 1e6:.2f} um / {mp1.ng} / {mp1.w / mp1.ng * 1e6:.2f} um"),
         ("L (both)", f"{L_INPUT * 1e6:.2f} um"),
+        ("VDS MN1 / |VDS| MP1", f"{mn1.vds:.3f} V / {mp1.vds:.3f} V (x at {tia.v_x:.3f} V)"),
         ("VGS MN1 / |VGS| MP1", f"{mn1.point['vgs']:.3f} V / {mp1.point['vgs']:.3f} V"),
         ("vdsat MN1 / MP1", f"{mn1.point['vdsat']:.3f} V / {mp1.point['vdsat']:.3f} V"),
         ("gm/ID MN1 / MP1", f"{mn1.point['gm/id']:.2f} / {mp1.point['gm/id']:.2f} 1/V"),
@@ -677,80 +799,87 @@ def report(design, gm_id, noise_rows, c_resonant, codes, reached):
         ("Cgs_n / Cgs_p", f"{mn1.point['cgs_total'] * fF:.1f} fF / {mp1.point['cgs_total'] * fF:.1f} fF"),
         ("Cgd_n / Cgd_p", f"{mn1.point['cgd_total'] * fF:.1f} fF / {mp1.point['cgd_total'] * fF:.1f} fF"),
         ("Cgs_p' (with CC1)", f"{forms['cgs_p_series'] * fF:.1f} fF"),
-        ("Miller factor 1 + gm Zx", f"{forms['miller']:.2f}"),
+        ("Zx, stage alone", f"{zx_tia.real:.2f} {zx_tia.imag:+.2f}j ohm (MP2 gate {tia.v_gt:.3f} V)"),
+        ("Zx, with stage 1 at x", f"{zx.real:.2f} {zx.imag:+.2f}j ohm "
+                                  f"({tia.c_stage1 * fF:.1f} fF of stage-1 Cdd and wire)"),
+        ("Miller factor Re(1 + gm Zx)", f"{forms['miller']:.2f}"),
         ("Cdeg / Cshunt", f"{forms['c_deg'] * fF:.1f} fF / {forms['c_shunt'] * fF:.1f} fF"),
         ("Lsn / Lsp", f"{design.lsn * nH:.3f} nH / {design.lsp * nH:.3f} nH "
-                      f"(R {inductor_r(design.lsn):.2f} / {inductor_r(design.lsp):.2f} ohm)"),
-        ("gm_n Lsn / gm_p Lsp", f"{mn1.point['gm'] * design.lsn * 1e12:.1f} / "
-                                f"{mp1.point['gm'] * design.lsp * 1e12:.1f} ps"),
+                      f"(R {inductor_r(design.lsn):.2f} / {inductor_r(design.lsp):.2f} ohm), held"),
+        ("Re(Zin) peak over Ls", f"{peak_re:.2f} ohm at Lsn = Lsp = {peak_l * nH:.2f} nH, "
+                                 f"{codes[4]['zin_at_f0'].real:.2f} ohm as held"),
         ("Lg", f"{design.lg * nH:.3f} nH (R {inductor_r(design.lg):.2f} ohm)"),
-        ("CB", f"{design.cb * 1e12:.3f} pF, w = l = {design.cb_side:.2f} um, "
-               f"bottom plate on rf ({cmim_plate(design.cb_side, kit) * fF:.1f} fF)"),
+        ("CB", f"{design.cb * 1e12:.3f} pF, w = l = {design.cb_side:.2f} um, bottom plate on rf"),
         ("CC1", f"{design.cc1 * 1e12:.3f} pF, w = l = {design.cc1_side:.2f} um, "
-                f"bottom plate on gp ({cmim_plate(design.cc1_side, kit) * fF:.1f} fF)"),
-        ("Bank unit (b0)", f"{design.unit_cap(1) * fF:.1f} fF, w = l = {design.unit_side:.2f} um, "
-                           f"bottom plate on the switch"),
+                f"{design.cc1 / mp1.point['cgs_total']:.1f} x Cgs of MP1"),
+        ("Plate parasitics", plate_text),
+        ("Bank unit (b0)", f"{design.unit_cap(1) * fF:.1f} fF, w = l = {design.unit_side:.2f} um, held"),
         ("Bank switch (b0)", f"W = {design.unit_switch_w * 1e6:.2f} um, ng = {design.unit_switch_ng}, "
                              f"L = {L_SWITCH * 1e6:.2f} um, Ron = "
                              f"{1 / (design.switches[1]['on']['gds'] * design.unit_switch_w / 1e-6):.1f} ohm"),
         ("Bank b1 / b2", "2 and 4 copies of the b0 unit and switch"),
         ("Branch Q b0 / b1 / b2", " / ".join(f"{branch_q(design, weight):.1f}" for weight in (1, 2, 4))),
         ("Resonating C at code 4", f"{c_resonant * fF:.1f} fF (gate-node admittance)"),
-        ("Effective LSB", f"{(design.bank_capacitance(1) - design.bank_capacitance(0)) * fF:.1f} fF "
-                          f"({100 * design.lsb_fraction:.2f} % of it)"),
+        ("Effective LSB", f"{held_lsb * fF:.1f} fF ({100 * held_lsb / c_resonant:.2f} % of it)"),
         ("Bank at code 0 / 4 / 7", f"{codes[0]['bank_pf'] * 1e3:.1f} / {codes[4]['bank_pf'] * 1e3:.1f}"
                                    f" / {codes[7]['bank_pf'] * 1e3:.1f} fF"),
     ]
     print()
     print("Input stage at 2.44 GHz")
     for name, value in rows:
-        print(f"  {name:<26s} {value}")
+        print(f"  {name:<28s} {value}")
 
-    # Two-branch form on its own, evaluated on a copy
+    print()
+    print("Held sizes against the rules")
+    print(f"  At equal gm/ID the bank rule ({100 * LSB_FRACTION:.0f} % LSB, Q of {Q_SWITCH_MIN:.0f}) "
+          f"gives a {equal.unit_side:.2f} um unit with\n  {equal.unit_switch_w * 1e6:.2f} um switches, "
+          f"and the inductors sit at Lsn = Lsp = {equal.lsn * nH:.2f} nH (Lg {equal.lg * nH:.2f} nH).\n"
+          f"  The bank is held at {design.unit_side:.2f} um with {design.unit_switch_w * 1e6:.0f} um "
+          f"switches, so its LSB is {100 * held_lsb / c_resonant:.1f} % of the resonating C\n"
+          f"  and every branch keeps Q of {Q_SWITCH_MIN:.0f} or more. Ls is held at "
+          f"{design.lsn * nH:.2f} nH, where Re(Zin) is within "
+          f"{peak_re - codes[4]['zin_at_f0'].real:.2f} ohm of its peak.")
+
     alone = copy.deepcopy(design)
-    set_product(alone, two_branch_product(alone))
+    set_inductance(alone, two_branch_inductance(alone))
     solve_lg(alone)
     alone_re = alone.zin(F0, 4).real
     degeneration = OMEGA0 * max(mn1.point["gm"] * design.lsn, mp1.point["gm"] * design.lsp)
 
     print()
     print("Input match, Zin at rfin with the pad")
-    print(f"  The two-branch form alone asks for Lsn = {alone.lsn * nH:.2f} nH and Lsp = "
-          f"{alone.lsp * nH:.2f} nH, where the\n"
-          f"  full network gives Re(Zin) = {alone_re:.1f} ohm. The form needs w gm Ls << 1, and "
-          f"here\n  w gm Ls = {degeneration:.2f}, so Lsn, Lsp and Lg are set on the full small-signal "
-          f"network\n  (quasi-static PSP charges, every inductor loss, CB, pad, bank, Zx).")
+    print(f"  The two-branch form alone asks for Lsn = Lsp = {alone.lsn * nH:.2f} nH, where the "
+          f"full network\n  gives Re(Zin) = {alone_re:.1f} ohm. The form needs w gm Ls << 1, and here "
+          f"w gm Ls = {degeneration:.2f},\n  so Lg is solved on the full small-signal network "
+          "(quasi-static PSP charges, every inductor\n  loss, CB, pad, bank, wire loads, Zx from .ac).")
     if reached:
         print(f"  Re(Zin) reaches {R_TARGET:.0f} ohm at code 4.")
     else:
-        bare = copy.deepcopy(design)
-        bare.with_bank = False
-        bare_reached = size_inductors(bare)
-        bare_text = (f"reaches {R_TARGET:.0f} ohm" if bare_reached
-                     else f"peaks at {bare.zin(F0, 4).real:.1f} ohm")
-        print(f"  {R_TARGET:.0f} ohm is out of reach at code 4. Re(Zin) peaks at "
-              f"{codes[4]['re_zin_at_resonance']:.1f} ohm, and the inductors sit at that peak.\n"
-              f"  Without the bank on g, Re(Zin) {bare_text} (Lsn {bare.lsn * nH:.2f} nH).")
-    print(f"  {'code':>4s} {'f_res GHz':>10s} {'shift %':>8s} {'Re network':>11s} "
-          f"{'two-branch':>11s} {'spec eq':>8s} {'Zin at 2.44 GHz, network':>26s}")
+        print(f"  Re(Zin) stays under {R_TARGET:.0f} ohm at code 4 "
+              f"({codes[4]['re_zin_at_resonance']:.1f} ohm at resonance).")
+    print(f"  {'':4s} {'network':>26s} {'two-branch':>20s} {'spec eq':>20s}")
+    print(f"  {'code':>4s} {'f_res GHz':>10s} {'shift %':>8s} {'Re ohm':>7s} "
+          f"{'f_res GHz':>10s} {'Re ohm':>9s} {'f_res GHz':>10s} {'Re ohm':>9s} "
+          f"{'Zin at 2.44 GHz, network':>26s}")
     for code, value in codes.items():
         shift = 100 * (value["resonance_hz"] / codes[4]["resonance_hz"] - 1)
         z = value["zin_at_f0"]
-        form = closed_forms(design, code)
-        value["two_branch"] = form["two_branch"] + form["inductor_loss"]
-        value["specification"] = form["specification"]
+        value.update(reference_columns(design, code))
+        branch, spec = value["two_branch"], value["specification"]
         print(f"  {code:4d} {value['resonance_hz'] / 1e9:10.4f} {shift:+8.2f} "
-              f"{value['re_zin_at_resonance']:11.2f} {value['two_branch']:11.2f} "
-              f"{value['specification']:8.2f} {z.real:14.2f} {z.imag:+8.2f}j")
+              f"{value['re_zin_at_resonance']:7.2f} {branch['resonance_hz'] / 1e9:10.4f} "
+              f"{branch['re_zin_ohm']:9.2f} {spec['resonance_hz'] / 1e9:10.4f} "
+              f"{spec['re_zin_ohm']:9.2f} {z.real:14.2f} {z.imag:+8.2f}j")
     up = 100 * (codes[0]["resonance_hz"] / codes[4]["resonance_hz"] - 1)
     down = 100 * (1 - codes[7]["resonance_hz"] / codes[4]["resonance_hz"])
-    print(f"  Re network is taken at each code's own resonance. The two-branch column adds the\n"
-          f"  inductor loss, and the column of the specification's equation (Ls = Lsn || Lsp,\n"
-          f"  bank in Cgs) adds R(Lg).")
+    print("  The network's Re(Zin) is taken at each code's own resonance. The two-branch column\n"
+          "  adds the inductor loss, and the column of the specification's equation (Ls = Lsn ||\n"
+          "  Lsp, bank in Cgs) adds R(Lg). Their resonances are the lumped rule with Lg + Lsn ||\n"
+          "  Lsp against CB in series with Cdeg + Cshunt, and with Cgs + bank + Cgd.")
     print(f"  shift up (code 0 against 4) {up:.2f} %, down (code 7 against 4) {down:.2f} %")
-    print(f"  wiring at g {C_WIRE * fF:.0f} fF (estimate), pad {C_PAD * fF:.0f} fF, gate bias "
-          f"resistors {R_BIAS / 1e3:.0f} kohm, bank pull-downs {R_PULLDOWN / 1e3:.0f} kohm, "
-          f"Zx {ZX:.0f} ohm")
+    print(f"  wiring at g {C_WIRE_G * fF:.0f} fF, gp {C_WIRE_GP * fF:.0f} fF, x {C_WIRE_X * fF:.0f} fF "
+          f"(estimates), pad {C_PAD * fF:.0f} fF, gate bias resistors {R_BIAS / 1e3:.0f} kohm, "
+          f"bank pull-downs {R_PULLDOWN / 1e3:.0f} kohm")
     return forms, up, down
 
 
@@ -758,9 +887,20 @@ def to_json(design, gm_id, c_resonant, codes, forms, up, down, corner, reached):
     def device(d):
         p = d.point
         return {"w_um": d.w * 1e6, "ng": d.ng, "l_um": d.length * 1e6, "vgs": p["vgs"],
-                "gm_id": p["gm/id"], "id_a": p["id"], "gm_s": p["gm"], "gds_s": p["gds"],
-                "cgs_f": p["cgs_total"], "cgd_f": p["cgd_total"], "cdd_f": p["cdd_total"],
-                "vdsat": p["vdsat"]}
+                "vds": d.vds, "gm_id": p["gm/id"], "id_a": p["id"], "gm_s": p["gm"],
+                "gds_s": p["gds"], "cgs_f": p["cgs_total"], "cgd_f": p["cgd_total"],
+                "cdd_f": p["cdd_total"], "vdsat": p["vdsat"]}
+
+    def predicted(value):
+        return {
+            "network": {"resonance_hz": value["resonance_hz"],
+                        "re_zin_ohm": value["re_zin_at_resonance"]},
+            "two_branch": value["two_branch"],
+            "specification": value["specification"],
+        }
+
+    zx = design.tia.zx(F0)
+    zx_alone = 1 / design.tia.admittance(F0)
     return {
         "corner": corner,
         "frequency_hz": F0,
@@ -774,20 +914,26 @@ def to_json(design, gm_id, c_resonant, codes, forms, up, down, corner, reached):
         "bank": {"unit_f": design.unit_cap(1), "unit_side_um": design.unit_side,
                  "switch_w_um": design.unit_switch_w * 1e6, "switch_ng": design.unit_switch_ng,
                  "switch_l_um": L_SWITCH * 1e6, "weights": [1, 2, 4], "mid_code": 4,
-                 "lsb_fraction": design.lsb_fraction,
+                 "lsb_fraction": (design.bank_capacitance(1) - design.bank_capacitance(0)) / c_resonant,
                  "effective_lsb_f": design.bank_capacitance(1) - design.bank_capacitance(0)},
-        "assumed": {"zx_ohm": ZX, "c_pad_f": C_PAD, "c_wire_f": C_WIRE, "r_bias_ohm": R_BIAS,
-                    "r_pulldown_ohm": R_PULLDOWN},
+        "transresistance": {"zx_ohm": [zx.real, zx.imag],
+                            "zx_alone_ohm": [zx_alone.real, zx_alone.imag],
+                            "c_stage1_f": design.tia.c_stage1, "v_x": design.tia.v_x,
+                            "v_mp2_gate": design.tia.v_gt},
+        "assumed": {"c_pad_f": C_PAD, "c_wire_g_f": C_WIRE_G, "c_wire_gp_f": C_WIRE_GP,
+                    "c_wire_x_f": C_WIRE_X, "r_bias_ohm": R_BIAS, "r_pulldown_ohm": R_PULLDOWN,
+                    "plates": design.plates},
         "c_resonant_code4_f": c_resonant,
         "c_deg_f": forms["c_deg"], "c_shunt_f": forms["c_shunt"], "miller": forms["miller"],
-        "match_reached": reached,
+        "match_reached": bool(reached),
         "codes": {str(code): {"resonance_hz": v["resonance_hz"],
                               "re_zin_at_resonance_ohm": v["re_zin_at_resonance"],
-                              "re_zin_two_branch_ohm": v["two_branch"],
-                              "re_zin_specification_ohm": v["specification"],
+                              "re_zin_two_branch_ohm": v["two_branch"]["re_zin_ohm"],
+                              "re_zin_specification_ohm": v["specification"]["re_zin_ohm"],
                               "zin_at_f0_ohm": [v["zin_at_f0"].real, v["zin_at_f0"].imag],
                               "bank_f": v["bank_pf"] * 1e-12}
                   for code, v in codes.items()},
+        "predicted": {str(code): predicted(codes[code]) for code in (0, 4, 7)},
         "shift_up_pct": up,
         "shift_down_pct": down,
     }
@@ -799,19 +945,26 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--cap", choices=("typ", "wcs", "bcs"), default="typ")
     parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--plates", action="store_true",
+                        help="add bottom-plate parasitics of the MIM capacitors, for the drawn core")
     parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("--json", action="store_true", help="also print the results as JSON")
     args = parser.parse_args(argv)
     try:
-        design, gm_id, noise_rows, c_resonant, codes, reached = size(args.corner, args.temp,
-                                                                      args.cap, args.vdd)
-        forms, up, down = report(design, gm_id, noise_rows, c_resonant, codes, reached)
+        design, equal, gm_id, noise_rows, pmos_rows, c_resonant, codes, reached = size(
+            args.corner, args.temp, args.cap, args.vdd, args.plates)
+        forms, up, down = report(design, equal, gm_id, noise_rows, pmos_rows, c_resonant, codes,
+                                 reached)
     except (SizingError, gmid.TableError, ValueError) as error:
         print(f"sizing: FAIL {error}", file=sys.stderr)
         return 1
     corner = {"process": args.corner, "temp": args.temp, "cap": args.cap, "vdd": args.vdd}
+    text = json.dumps(to_json(design, gm_id, c_resonant, codes, forms, up, down, corner, reached),
+                      indent=2) + "\n"
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    args.output.write_text(json.dumps(to_json(design, gm_id, c_resonant, codes, forms, up, down,
-                                              corner, reached), indent=2) + "\n")
+    args.output.write_text(text)
+    if args.json:
+        print(text, end="")
     print(f"\nsizing: wrote {args.output}")
     return 0
 
