@@ -82,6 +82,7 @@ def main():
     print(f"trim picks code {code}", flush=True)
     bench.figure("code", code)
     bench.figure("s11_mid_db", report["s11_mid_db"])
+    bench.figure("s11_picked_db", report["s11_picked_db"])
     bench.figure("s11_db", np.max(20 * np.log10(np.abs(narrow[code]["S_1_1"][in_band(narrow[code])]))))
     for label, pick in (("mid", bench.MID_CODE), ("picked", code)):
         magnitude = np.abs(narrow[pick]["S_1_1"])

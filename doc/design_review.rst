@@ -25,7 +25,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R3
      - The bank and the Miller-scaled Cgd were lumped into Cgs, so Re(Zin) and the code-4 resonance would miss and the trim would sit at an end code.
      - serious
-     - The bank and Cgd (1 + gm Zx) are shunt capacitance at ``g``. Because w gm Ls is about 2.3 here, the sizing script sizes Lsn, Lsp and Lg on the full input network, and prints the two-branch form and the specification's equation as reference columns.
+     - The bank and Cgd (1 + gm Zx) are shunt capacitance at ``g``. Because w gm Ls is about 2.3 here, the sizing script sizes Lsn, Lsp and Lg on the full input network, and prints the two-branch form and the specification's equation as reference columns. Zx is 23 - 8j ohm at typical, above the plan's 20 ohm, and the sizing uses that value (design notes, Zx above its 20 ohm target).
      - ``make sizing`` prints the predicted resonance and Re(Zin) for codes 0, 4 and 7, and the sparam bench prints ``f0_code*_ghz`` and ``rezin_code*_ohm``. The comparison is in the table below.
    * - R4
      - A 5% effective LSB gives little or no margin on the 5% trim rows once the real gate node and extraction are counted.
@@ -68,4 +68,38 @@ Predicted against simulated input impedance
 
 The table compares the sizing script's prediction with the sparam bench at typical on the schematic. The resonance is the Im(Zin) = 0 crossing at ``rfin`` with the pad capacitance, and Re(Zin) is taken at that frequency.
 
-.. include:: zin_table.rst
+The prediction is from ``make sizing`` (typical, full small-signal network of the input, with Zx from an ``.ac`` of the transresistance stage). The two reference columns are the two-branch form and the specification's equation, which need w gm Ls much less than 1 and here, at 2.3, are far off. The simulation is the sparam bench at typical on the schematic (``signoff run signoff/sickle.toml``). Both agree within the 2% and 10% of the review's fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Resonance, predicted (GHz)
+     - Resonance, simulated (GHz)
+     - Re(Zin), predicted (ohm)
+     - Re(Zin), simulated (ohm)
+     - Re(Zin), two-branch form (ohm)
+     - Re(Zin), specification's equation (ohm)
+   * - 0
+     - 2.977
+     - 2.931 (+1.6%)
+     - 76.1
+     - 77.9 (-2.3%)
+     - 60.4
+     - 165.7
+   * - 4
+     - 2.440
+     - 2.431 (+0.4%)
+     - 48.5
+     - 48.8 (-0.6%)
+     - 44.1
+     - 138.6
+   * - 7
+     - 2.215
+     - 2.213 (+0.1%)
+     - 38.6
+     - 38.6 (-0.2%)
+     - 36.7
+     - 122.7
+
+The percentages give the prediction's error against the simulation.

@@ -5,7 +5,7 @@
 * input pair, about 2.5 mA through MP2
 * gm/ID 12.5 at 2.6 mA, so V(x) is 0.54 V at typical and 0.53 V at fast
 xmn2 y x vss vss sg13_lv_nmos w=240u l=0.13u ng=96
-* gm/ID 13 at 2.5 mA, so the pair gives 66 mS and Zx is 19.9 ohm at typical
+* gm/ID 13 at 2.5 mA, so the pair gives 66 mS; Zx is 24 ohm at typical with stage 1 attached
 xmp2 y gt vdd vdd sg13_lv_pmos w=500u l=0.13u ng=200
 
 * MP2 gate coupling
@@ -13,8 +13,8 @@ xmp2 y gt vdd vdd sg13_lv_pmos w=500u l=0.13u ng=200
 xcc2 x gt cap_cmim w=95u l=95u
 
 * feedback resistor
-* 185 ohm: the gain needs it, and Zx stays near 20 ohm
-* The loop keeps 80 degrees of phase margin, so no Cf is placed across it.
+* 185 ohm, for 12 dB with margin; Zx rises with Rf and is 24 ohm here
+* The loop keeps 93 degrees of phase margin with the follower and load, so no Cf is placed across it.
 xrf y fb vss rppd w=2.2u l=1.3u b=0
 
 .ends lna_tia

@@ -6,7 +6,7 @@ xbias iref g gp gt gf vbs vdd vss lna_bias
 
 * gate inductor: Im(Zin) = 0 at 2.44 GHz at mid code
 xlg rfin rf inductor_q10 l=7.0n
-* source inductors, each from its own half of Re(Zin)
+* source inductors, separate: 3.46 nH sits at the code-4 Re(Zin) peak of the input network
 xlsn sn vss inductor_q10 l=3.46n
 xlsp vdd sp inductor_q10 l=3.46n
 .ends lna_top

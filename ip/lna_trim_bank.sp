@@ -1,7 +1,7 @@
 * Input trim bank
 
 .subckt lna_trim_bank g b2 b1 b0 vss
-* bit 0: one unit, 65 fF; switch Q above 20 at 2.44 GHz
+* bit 0: one 60 fF unit, effective LSB 8.5% of the code-4 resonating capacitance; switch Q above 20 at 2.44 GHz
 xc0 g n0 cap_cmim w=6.26u l=6.26u
 xs0 n0 b0 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 * off-state bottom plate discharge, 50 kohm

@@ -82,13 +82,13 @@ The trim sweeps the eight codes at each corner and keeps the code with the lowes
 | 4 | 2.431 | 48.8 |
 | 7 | 2.213 | 38.6 |
 
-These figures come from the sparam bench at typical on the schematic (`signoff run signoff/sickle.toml`). The resonance is where Im(Zin) at `rfin`, pad capacitance included, crosses zero.
+These figures come from the sparam bench at typical on the schematic (`signoff run signoff/sickle.toml`). The resonance is where Im(Zin) at `rfin`, pad capacitance included, crosses zero. The sizing script (`make sizing`) predicts them within 1.6% on resonance and 2.3% on Re(Zin), and the design review has the comparison.
 
 ## Benches and product code
 
 | Bench | Kind | Figures |
 |---|---|---|
-| sparam | command: trim, S-parameters with DC-blocked 50 ohm ports, gain into the mixer load | code, s11_mid_db, s11_db, gain_db, shift_up_pct, shift_down_pct, k_min, delta_max, dc_vp1_ua, dc_vp2_ua, vyx_mv |
+| sparam | command: trim, S-parameters with DC-blocked 50 ohm ports, gain into the mixer load | code, s11_mid_db, s11_picked_db, s11_db, gain_db, shift_up_pct, shift_down_pct, k_min, delta_max, dc_vp1_ua, dc_vp2_ua, vyx_mv |
 | noise | command: trim, then .noise over the band | nf_db |
 | ip3 | command: trim, then two tones at -30 and -25 dBm each | iip3_dbm, im3_slope |
 | tran | command: trim, then a -40 dBm tone at 2.44 GHz | gain_db |

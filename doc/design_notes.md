@@ -2,9 +2,9 @@
 
 Each note records a failure met while the first cut was brought up, with its cause and the fix that is now in the design. Figures come from `signoff sim signoff/sickle.toml BENCH --corner CORNER` on the schematic unless a note says otherwise.
 
-## Gate-node Re(Zin) held at 36 ohm
+## Gate-node Re(Zin) short of 50 ohm
 
-With MP1 sized at the same gm/ID as MN1 (10.6, 452 um), the sizing script could not reach 50 ohm at code 4 for any Ls. The Re(Zin) peak was 36 ohm. Cgd of this kit is about 0.55 of Cgs, mostly overlap, and the transresistance stage multiplies it by about 2.7, so the shunt capacitance at `g` was twice the degenerated capacitance. MP1 was cut to 250 um, which roughly halves its Cgd, and Lg was raised from 5.8 nH to 7.0 nH to bring the code-4 resonance back to 2.43 GHz. The sparam bench at typical then shows Re(Zin) of 49 ohm and S11 of -38 dB at mid code.
+With MP1 sized at the same gm/ID as MN1 (10.6, 452 um), no Ls brought Re(Zin) to 50 ohm at code 4. The first sizing run put the peak at 36 ohm, because it also counted bottom-plate parasitics that the schematic cap_cmim does not have and took Zx as an ideal 20 ohm. On the corrected network the peak is 45 ohm. Cgd of this kit is about 0.55 of Cgs, mostly overlap, and the transresistance stage multiplies it by about 2.7, so the shunt capacitance at `g` was about twice the degenerated capacitance. MP1 was cut to 250 um (gm/ID 8.4), the widest at which its Miller-scaled Cgd stays under the bank's capacitance at mid code. The peak rose to 48.5 ohm, and Lg went from 5.8 nH to 7.0 nH to keep the code-4 resonance at 2.44 GHz. The sparam bench at typical then shows Re(Zin) of 48.8 ohm and S11 of -37 dB at mid code.
 
 ## Two-branch Re(Zin) form off by 30%
 
@@ -44,3 +44,7 @@ This note is open. The gain_mismatch row runs the sparam bench on 10 fixed-seed 
 | 2 | MN1 replica 22.5 um (2.5 um fingers as MN1), nominal I(MN1) 4.01 mA at typical and 4.07 mA at cold | 4 of 20 | 13.30 to 14.32 dB |
 
 Both runs were `signoff run signoff/sickle.toml` on the schematic. V(y) - V(x) stayed within -43 to +28 mV in the samples that ran, well inside the 150 mV budget. Larger replicas would cut the sigma, at the cost of bias power that the 13 mW row does not leave (12.78 mW at typical).
+
+## Zx above its 20 ohm target
+
+The plan keeps the transresistance stage's input impedance Zx at 20 ohm or less at 2.44 GHz, for the Miller factor of stage 1. With Rf at 185 ohm and stage 1 attached, an `.ac` of the stage in the sizing script gives 23.0 - 8.2j ohm at typical. The sizing script uses that complex value, so the input match is sized with it, and the gain, S11 and IIP3 rows are met. The target itself is not met. A wider MN2 and MP2 lowers Zx only slowly (about 19 ohm is the floor at 2.5 mA with Rf of 102 ohm), and a lower Rf costs the gain margin.
