@@ -68,6 +68,8 @@ Other targets: `make sizing` prints the input-stage sizes and the predicted inpu
 | Top (core, bias, Lg, Lsn, Lsp) | ip/lna_top.sp | rfin out iref b2 b1 b0 vdd vss |
 | Inductor, Q of 10 at 2.44 GHz | ip/inductor_q10.sp | a b |
 
+Estimated wire loads are plain capacitors in each block, and the junction areas are left to the kit's models, which compute them from w and ng. The three inductors are the lumped Q = 10 model, outside the core that will be drawn.
+
 The port `fb` of the transresistance stage is the end of Rf at `x`. The core ties it to `x`, and the loop bench breaks the loop there.
 
 Code 4 (`b2` high) is mid code, and a higher code adds capacitance and lowers the input resonance. The bench drives the code bits from vdd-level sources through 1 kohm.
