@@ -1,6 +1,7 @@
 # Two-tone IIP3 bench
 
 import math
+
 from sickle import bench, rf, spice
 from sickle.raw import read_raw
 

@@ -1,6 +1,7 @@
 # Transient gain bench
 
 import math
+
 from sickle import bench, rf, spice
 from sickle.raw import read_raw
 
