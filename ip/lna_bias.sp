@@ -2,8 +2,10 @@
 
 * Servo amplifier: out follows inp - inn
 .subckt lna_bias_servo inp inn out tail vdd vss
+* input pair: narrow, so the tail sits low and the output device stays saturated with the MP1 gate at 0.33 V cold
 xa1 mirror inp tail vss sg13_lv_nmos w=4u l=2u ng=1
 xa2 out inn tail vss sg13_lv_nmos w=4u l=2u ng=1
+* loads: long for gain, VSG near the output level so the pair balances with little offset
 xl1 mirror mirror vdd vdd sg13_lv_pmos w=6u l=2u ng=1
 xl2 out mirror vdd vdd sg13_lv_pmos w=6u l=2u ng=1
 .ends lna_bias_servo
