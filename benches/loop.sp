@@ -1,17 +1,13 @@
 Transresistance loop gain
 
+.include ip/lna_core.sp
+.include ip/lna_top.sp
+
 * supply
 vsup vdd 0 {vdd}
 
-* the LNA from its blocks, as lna_top and lna_core wire them, with fb brought out
-xinv rf g gp x sn sp vdd 0 lna_inverter
-xbank g b2 b1 b0 0 lna_trim_bank
-xtia x fb y gt vdd 0 lna_tia
-xfol y out gf vbs vdd 0 lna_follower
-xbias iref g gp gt gf vbs vdd 0 lna_bias
-xlg rfin rf inductor_q10 l=7.0n
-xlsn sn 0 inductor_q10 l=3.46n
-xlsp vdd sp inductor_q10 l=3.46n
+* the LNA with its transresistance loop open between x and fb
+xdut rfin out iref b2 b1 b0 x fb vdd 0 lna_open
 
 * reference and mid code
 iref vdd iref 100u
@@ -34,31 +30,25 @@ iprobe 0 x dc 0 ac 0
 
 .control
 set num_threads=1
-save x y out fb g vprobe#branch xbias.gnr l.xlsn.l1#branch l.xlsp.l1#branch
+save x out fb vprobe#branch xdut.g xdut.xbias.gnr xdut.xcore.y l.xdut.xlsn.l1#branch l.xdut.xlsp.l1#branch
 
-* check the operating point
+* operating point; benches/op_check.py holds it to the limits
 op
-let vx = v(x)
-let vy = v(y)
-let vo = v(out)
-let dyx = v(y) - v(x)
-let gate_error = abs(v(g) - v(xbias.gnr))
-let i_mn1 = l.xlsn.l1#branch
-let i_mp1 = l.xlsp.l1#branch
-echo "op: x $&vx V, y $&vy V, out $&vo V, g off its replica by $&gate_error V, MN1 $&i_mn1 A, MP1 $&i_mp1 A"
-if (vx ge 0.5) and (vx le 0.75) and (abs(dyx) lt 0.15) and (vo ge 0.35) and (vo le 0.7) and (gate_error lt 0.02) and (abs(i_mn1 - 4m) lt 0.2m) and (abs(i_mp1 - 4m) lt 0.2m)
-  echo "op: in range"
-else
-  echo "error: operating point out of range (x 0.5 to 0.75 V, |y - x| below 0.15 V, out 0.35 to 0.7 V, g within 20 mV of its replica, MN1 and MP1 within 5% of 4 mA)"
-  quit 1
-end
+let op_v_g = v(xdut.g)
+let op_v_replica = v(xdut.xbias.gnr)
+let op_i_mn1 = l.xdut.xlsn.l1#branch
+let op_i_mp1 = l.xdut.xlsp.l1#branch
+let op_v_x = v(x)
+let op_v_y = v(xdut.xcore.y)
+let op_v_out = v(out)
+print op_v_g op_v_replica op_i_mn1 op_i_mp1 op_v_x op_v_y op_v_out
 
 * report the stage at 2.44 GHz
 alter @iprobe[acmag] = 1
 ac lin 1 2.44e9 2.44e9
 let zx = mag(v(x))
-let rt = mag(v(y))
-let af = mag(v(out)/v(y))
+let rt = mag(v(xdut.xcore.y))
+let af = mag(v(out)/v(xdut.xcore.y))
 echo "at 2.44 GHz: zx $&zx ohm, transresistance $&rt ohm, follower gain $&af"
 
 * inject voltage, then current (Tian)

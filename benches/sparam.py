@@ -63,7 +63,7 @@ def in_band(raw):
 def gain_at(code):
     folder = spice.run_dir()
     control = [".control"] + bench.op_lines()
-    control += ["let vyx_mv = 1000 * (v(xdut.xcore.y) - v(xdut.xcore.x))", "print vyx_mv"]
+    control += ["let vyx_mv = 1000 * (op_v_y - op_v_x)", "print vyx_mv"]
     control += [GAIN, "write gain.raw v(out) v(emf)", ".endc", ".end"]
     deck = spice.deck_head("sparam gain") + bench.fixture(code, bench.emf_source())
     log = spice.run(deck + "\n".join(control) + "\n", "gain")

@@ -23,31 +23,23 @@ cmix out 0 250f
 rmix out 0 2k
 
 .control
-* check the operating point at full supply
+* operating point at full supply; benches/op_check.py holds it to the limits
 op
-let gate_error = abs(v(xdut.g) - v(xdut.xbias.gnr))
-let i_mn1 = l.xdut.xlsn.l1#branch
-let i_mp1 = l.xdut.xlsp.l1#branch
-print gate_error i_mn1 i_mp1 v(xdut.xcore.x) v(xdut.xcore.y) v(out)
-if gate_error gt 0.02
-  echo "supply: V(g) is off the replica gate"
-  quit 1
-end
-if abs(i_mn1 - 4e-3) gt 0.2e-3
-  echo "supply: I(MN1) is off its 4 mA share"
-  quit 1
-end
-if abs(i_mp1 - 4e-3) gt 0.2e-3
-  echo "supply: I(MP1) is off its 4 mA share"
-  quit 1
-end
+let op_v_g = v(xdut.xamp.g)
+let op_v_replica = v(xdut.xamp.xbias.gnr)
+let op_i_mn1 = l.xdut.xamp.xlsn.l1#branch
+let op_i_mp1 = l.xdut.xamp.xlsp.l1#branch
+let op_v_x = v(xdut.x)
+let op_v_y = v(xdut.xamp.xcore.y)
+let op_v_out = v(out)
+print op_v_g op_v_replica op_i_mn1 op_i_mp1 op_v_x op_v_y op_v_out
 
 * ramp, then idle
 tran 5n 20u 0 5n
 
 * settle: last time each bias node sits more than 1 mV off its final value
 let settle_us = 0
-foreach node xdut.g xdut.gp xdut.gt xdut.gf xdut.vbs xdut.xcore.x xdut.xcore.y out xdut.xcore.xbank.n0 xdut.xcore.xbank.n1a xdut.xcore.xbank.n1b xdut.xcore.xbank.n2a xdut.xcore.xbank.n2b xdut.xcore.xbank.n2c xdut.xcore.xbank.n2d
+foreach node xdut.xamp.g xdut.xamp.gp xdut.xamp.gt xdut.xamp.gf xdut.xamp.vbs xdut.x xdut.xamp.xcore.y out xdut.xamp.xcore.xbank.n0 xdut.xamp.xcore.xbank.n1a xdut.xamp.xcore.xbank.n1b xdut.xamp.xcore.xbank.n2a xdut.xamp.xcore.xbank.n2b xdut.xamp.xcore.xbank.n2c xdut.xamp.xcore.xbank.n2d
   let wave = v($node)
   let final = wave[length(wave) - 1]
   let late = (time - 1e-6) * (abs(wave - final) gt 1e-3)

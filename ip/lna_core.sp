@@ -1,8 +1,8 @@
 * LNA core, drawn
 
-.subckt lna_core rf g sn sp out b2 b1 b0 gp gt gf vbs vdd vss
+.subckt lna_core rf g sn sp x fb out b2 b1 b0 gp gt gf vbs vdd vss
 xinv rf g gp x sn sp vdd vss lna_inverter
 xbank g b2 b1 b0 vss lna_trim_bank
-xtia x x y gt vdd vss lna_tia
+xtia x fb y gt vdd vss lna_tia
 xfol y out gf vbs vdd vss lna_follower
 .ends lna_core

@@ -15,17 +15,21 @@ STAGE1_SHARE = 40
 CODES = range(8)
 MID_CODE = 4
 
-# Operating-point limits every bench applies after .op
+# Operating-point limits, the one copy that every bench applies after .op
 GATE_TRACKING_VOLTS = 0.020
 CURRENT_TOLERANCE = 0.05
+X_VOLTS = (0.50, 0.75)
+YX_VOLTS = 0.150
+OUT_VOLTS = (0.35, 0.70)
 
+# Probes in lna_top, where x is the joined net and the rest sits under lna_open
 OP_VECTORS = {
-    "v_g": "v(xdut.g)",
-    "v_replica": "v(xdut.xbias.gnr)",
-    "i_mn1": "l.xdut.xlsn.l1#branch",
-    "i_mp1": "l.xdut.xlsp.l1#branch",
-    "v_x": "v(xdut.xcore.x)",
-    "v_y": "v(xdut.xcore.y)",
+    "v_g": "v(xdut.xamp.g)",
+    "v_replica": "v(xdut.xamp.xbias.gnr)",
+    "i_mn1": "l.xdut.xamp.xlsn.l1#branch",
+    "i_mp1": "l.xdut.xamp.xlsp.l1#branch",
+    "v_x": "v(xdut.x)",
+    "v_y": "v(xdut.xamp.xcore.y)",
     "v_out": "v(out)",
 }
 
@@ -85,6 +89,12 @@ def check_op(log):
         current = op[f"i_{device}"]
         if abs(current - share) > CURRENT_TOLERANCE * share:
             faults.append(f"I({device.upper()}) {current * 1e3:.3f} mA is off its share {share * 1e3:.1f} mA")
+    if not X_VOLTS[0] <= op["v_x"] <= X_VOLTS[1]:
+        faults.append(f"V(x) {op['v_x']:.4f} V is outside {X_VOLTS[0]} to {X_VOLTS[1]} V")
+    if abs(op["v_y"] - op["v_x"]) > YX_VOLTS:
+        faults.append(f"V(y) - V(x) {op['v_y'] - op['v_x']:.4f} V is beyond {YX_VOLTS} V")
+    if not OUT_VOLTS[0] <= op["v_out"] <= OUT_VOLTS[1]:
+        faults.append(f"V(out) {op['v_out']:.4f} V is outside {OUT_VOLTS[0]} to {OUT_VOLTS[1]} V")
     print(
         "operating point: "
         + ", ".join(f"{name} {value:.4g}" for name, value in op.items()),
