@@ -49,7 +49,12 @@ def deck_head(title):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
-    for level in ("lna_core", "lna_top"):
+
+    # Take lna_core from the netlist where signoff gives it, extracted, and from ip/ otherwise
+    levels = ["lna_top"]
+    if not re.search(r"^\s*\.subckt\s+lna_core\b", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE):
+        levels.insert(0, "lna_core")
+    for level in levels:
         lines.append(f".include {ROOT / 'ip' / (level + '.sp')}")
     return "\n".join(lines) + "\n"
 
