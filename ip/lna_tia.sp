@@ -13,8 +13,8 @@ xmp2 y gt vdd vdd sg13_lv_pmos w=500u l=0.13u ng=200
 xcc2 x gt cap_cmim w=95u l=95u
 
 * feedback resistor
-* 185 ohm, for 12 dB with margin; Zx rises with Rf and is 24 ohm here
-* The loop keeps 93 degrees of phase margin with the follower and load, so no Cf is placed across it.
+* 210 ohm at typical (193 ohm with fast passives), so ss transistors with bcs passives keep 13 dB
+* The loop keeps its phase margin with the follower and load, so no Cf is placed across it.
 xrf y fb vss rppd w=2.2u l=1.52u b=0
 
 .ends lna_tia
