@@ -4,6 +4,7 @@
 
 * gate coupling
 * 2.0 pF, 24 times the follower input at fast, so the divider costs 4%
+* bottom plate on gf, where its substrate capacitance adds to that divider; on y it would load the stage output
 xcc3 y gf cap_cmim w=36.5u l=36.5u
 
 * follower

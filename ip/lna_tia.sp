@@ -10,7 +10,11 @@ xmp2 y gt vdd vdd sg13_lv_pmos w=500u l=0.13u ng=200
 
 * MP2 gate coupling
 * 13.5 pF, 12 times the load that MP2 puts on gt at typical and 9.7 times at fast
-xcc2 x gt cap_cmim w=95u l=95u
+* two equal units, because one 95 um plate exceeds the kit's largest MIM (5625 um2)
+* bottom plate on gt, where its substrate capacitance only divides the MP2 drive; on x it would load the stage input
+xcc2a x gt cap_cmim w=67.18u l=67.18u
+* second unit of the 13.5 pF, for the same reasons
+xcc2b x gt cap_cmim w=67.18u l=67.18u
 
 * feedback resistor
 * 210 ohm at typical (193 ohm with fast passives), so ss transistors with bcs passives keep 13 dB

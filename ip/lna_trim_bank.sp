@@ -2,6 +2,8 @@
 
 .subckt lna_trim_bank g b2 b1 b0 vss
 * bit 0: one 60 fF unit, effective LSB 8.5% of the code-4 resonating capacitance; switch Q above 20 at 2.44 GHz
+* every unit has its bottom plate on its switch node, where an on switch shorts the plate's substrate capacitance
+* and an off one leaves it in series with the unit; on g it would load the gate node at every code
 xc0 g n0 cap_cmim w=6.26u l=6.26u
 xs0 n0 b0 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 * off-state bottom plate discharge, 50 kohm
@@ -29,6 +31,4 @@ xc2d g n2d cap_cmim w=6.26u l=6.26u
 xs2d n2d b2 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 xr2d n2d vss vss rhigh w=0.5u l=15u
 
-* wire load, estimated
-cwg g vss 10f
 .ends lna_trim_bank
