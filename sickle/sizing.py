@@ -198,7 +198,7 @@ def transresistance(process, temp, cap_corner, vdd, c_stage1):
     lines += [
         "xtia x x y gate2 vdd 0 lna_tia",
         "xfol y out gf vbs vdd 0 lna_follower",
-        "xbias iref g gp gate2 gf vbs vdd 0 lna_bias",
+        "xbias iref g gp gate2 gf vbs xn1 xn1 xp1 xp1 xp2 xp2 vdd 0 lna_bias",
         f"vdd vdd 0 {vdd:g}",
         f"iref vdd iref {IREF:g}",
         f"cmix out 0 {C_MIXER:g}",

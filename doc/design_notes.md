@@ -48,3 +48,7 @@ Both runs were `signoff run signoff/sickle.toml` on the schematic. V(y) - V(x) s
 ## Zx above its 20 ohm target
 
 The plan keeps the transresistance stage's input impedance Zx at 20 ohm or less at 2.44 GHz, for the Miller factor of stage 1. With Rf at 185 ohm and stage 1 attached, an `.ac` of the stage in the sizing script gives 23.0 - 8.2j ohm at typical. The sizing script uses that complex value, so the input match is sized with it, and the gain, S11 and IIP3 rows are met. The target itself is not met. A wider MN2 and MP2 lowers Zx only slowly (about 19 ohm is the floor at 2.5 mA with Rf of 102 ohm), and a lower Rf costs the gain margin.
+
+## Gain of 12.5 dB with slow transistors and fast passives
+
+Rf is rppd, and its sheet resistance moves against the transistors at both CI extremes only in the direction that helps (wcs with ss, bcs with ff). With ss transistors at 1.08 V and 85 C and bcs passives, Rf falls to 169 ohm and the sparam bench gave 12.50 dB with Rf drawn for 185 ohm (`signoff sim crossings/sickle.toml sparam --corner slow_fastpass`, schematic). Extraction would have taken the rest of the margin. Rf was lengthened to 1.52 um (210 ohm at typical, 193 ohm with bcs passives), and the same run now gives 13.20 dB, with 14.14, 14.14, 14.73 and 14.05 dB at typ, slow, cold and fast. The input match moved little (S11 after trim -29.7 dB at typical), and IIP3 at cold fell from -1.35 to -1.86 dBm.
