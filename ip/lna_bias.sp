@@ -33,13 +33,13 @@ xms4 tail1 nref vss vss sg13_lv_nmos w=3u l=3u ng=1
 xms5 tail2 nref vss vss sg13_lv_nmos w=3u l=3u ng=1
 xms6 tail3 nref vss vss sg13_lv_nmos w=3u l=3u ng=1
 
-* PMOS mirror: 33 uA diode, 25 uA to the x reference, 112 uA to the MN4 replica, 400 uA to the MN1 replica
+* PMOS mirror: 33 uA diode, 62 uA to the x reference, 112 uA to the MN4 replica, 400 uA to the MN1 replica
 xmp pm pm vdd vdd sg13_lv_pmos w=40u l=3u ng=8
-xmp2 xref pm vdd vdd sg13_lv_pmos w=30u l=3u ng=6
+xmp2 xref pm vdd vdd sg13_lv_pmos w=75u l=3u ng=15
 xmp3 d4 pm vdd vdd sg13_lv_pmos w=135u l=3u ng=27
 xmp4 xn1 pm vdd vdd sg13_lv_pmos w=490u l=3u ng=98
 
-* x reference: MN2 density (10 uA/um) at 25 uA, the DC level of x
+* x reference: MN2 density (25 uA/um) at 62 uA, the DC level of x
 xmxr xref xref vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 
 * Replicas carry their share by KCL, and each servo holds its drain at the x reference.

@@ -3,8 +3,8 @@
 .subckt lna_tia x fb y gt vdd vss
 
 * input pair, about 2.5 mA through MP2
-* gm/ID 12.5 at 2.6 mA, so V(x) is 0.54 V at typical and 0.53 V at fast
-xmn2 y x vss vss sg13_lv_nmos w=240u l=0.13u ng=96
+* 25 uA/um at 2.5 mA: its VGS sets V(x), which stays at 0.5 V or more with fast transistors hot at 1.08 V
+xmn2 y x vss vss sg13_lv_nmos w=100u l=0.13u ng=40
 * gm/ID 13 at 2.5 mA, so the pair gives 66 mS; Zx is 24 ohm at typical with stage 1 attached
 xmp2 y gt vdd vdd sg13_lv_pmos w=500u l=0.13u ng=200
 

@@ -7,7 +7,7 @@ import pya
 # Device sizes in um, as in ip/
 MOS = {  # PCell, total width, fingers
     "mn1": ("nmos", 220, 88), "mp1": ("pmos", 250, 100),
-    "mn2": ("nmos", 240, 96), "mp2": ("pmos", 500, 200),
+    "mn2": ("nmos", 100, 40), "mp2": ("pmos", 500, 200),
     "mn3": ("nmos", 120, 48), "mn4": ("nmos", 24, 10),
     "switch": ("nmos", 12, 4),
 }
