@@ -4,17 +4,15 @@ VENV := .venv/ready
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 PYTHON := $(CURDIR)/.venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MAIN_BENCHES := sparam noise tran ip3 supply loop
+MAIN_BENCHES := sparam noise tran ip3 supply loop servo
 
 .PHONY: all typ sizing tables plots layout rules crossings test pytest signoff pending clean
 
 # Main job: the whole amplifier at the typical corner
 all: typ
 
-typ: $(VENV)
-	@for bench in $(MAIN_BENCHES); do \
-	  signoff sim signoff/sickle.toml $$bench --corner typ --samples 0 || exit 1; \
-	done
+typ: $(VENV) layout
+	signoff sim signoff/sickle.toml $(MAIN_BENCHES) --corner typ --samples 0
 
 $(VENV): requirements.txt scripts/setup.sh
 	bash scripts/setup.sh
@@ -26,7 +24,7 @@ sizing: $(VENV)
 tables: $(VENV)
 	$(PYTHON) -m sickle.gmid
 
-plots: $(VENV)
+plots: $(VENV) layout
 	signoff sim signoff/sickle.toml sparam --corner typ --samples 0
 	signoff sim signoff/sickle.toml noise --corner typ --samples 0
 	$(PYTHON) -m sickle.plots

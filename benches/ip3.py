@@ -1,5 +1,6 @@
 # Two-tone IIP3 bench
 
+import concurrent.futures
 import math
 
 from sickle import bench, rf, spice
@@ -9,7 +10,8 @@ TONES_HZ = (2.43e9, 2.45e9)
 LEVELS_DBM = (-30.0, -25.0)
 SETTLE_S = 20e-9
 WINDOW_S = 100e-9
-STEP_S = 5e-12
+# 41 points a period at 2.45 GHz: against 5 ps, IIP3 moved by 0.09 dB at typical on the extracted core
+STEP_S = 10e-12
 SLOPE_RANGE = (2.5, 3.5)
 
 
@@ -40,8 +42,9 @@ def main():
     code = report["code"]
     bench.figure("code", code)
 
-    # Run both levels and check the IM3 slope
-    powers = [run_level(code, index, level) for index, level in enumerate(LEVELS_DBM)]
+    # Run both levels at once, one ngspice each, and check the IM3 slope
+    with concurrent.futures.ThreadPoolExecutor(len(LEVELS_DBM)) as pool:
+        powers = list(pool.map(run_level, [code] * len(LEVELS_DBM), range(len(LEVELS_DBM)), LEVELS_DBM))
     iip3 = [level + (p["fundamental_dbm"] - p["im3_dbm"]) / 2 for level, p in zip(LEVELS_DBM, powers)]
     for level, value in zip(LEVELS_DBM, iip3):
         print(f"IIP3 from {level:g} dBm per tone: {value:.2f} dBm", flush=True)

@@ -34,9 +34,9 @@ let op_v_y = v(xdut.xamp.xcore.y)
 let op_v_out = v(out)
 print op_v_g op_v_replica op_i_mn1 op_i_mp1 op_v_x op_v_y op_v_out
 
-* Run the ramp and the microsecond after it at a 50 ps step, because gear at 5 ns would damp
-* a servo ringing at tens of MHz and hide it from the settle time.
-tran 50p 2u 0 50p
+* Run the ramp and the microsecond after it at a 200 ps step, 25 points a period of a 200 MHz mode,
+* because gear at 5 ns would damp a servo ringing at tens to hundreds of MHz and hide it from the settle time.
+tran 200p 2u 0 200p
 set fine = $curplot
 
 * ramp, then idle
@@ -44,7 +44,7 @@ tran 5n 20u 0 5n
 
 * settle time, the last time each bias node sits more than 1 mV off its final value, fine run up to 2 us
 let settle_us = 0
-foreach node xdut.xamp.xbias.gnr xdut.xamp.xbias.gpr xdut.xamp.xbias.gtr xdut.xamp.g xdut.xamp.gp xdut.xamp.gt xdut.xamp.gf xdut.xamp.vbs xdut.x xdut.xamp.xcore.y out xdut.xamp.xcore.xbank.n0 xdut.xamp.xcore.xbank.n1a xdut.xamp.xcore.xbank.n1b xdut.xamp.xcore.xbank.n2a xdut.xamp.xcore.xbank.n2b xdut.xamp.xcore.xbank.n2c xdut.xamp.xcore.xbank.n2d
+foreach node xdut.xamp.xbias.gnr xdut.xamp.xbias.gpr xdut.xamp.xbias.gtr xdut.xamp.g xdut.xamp.gp xdut.xamp.gt xdut.xamp.gf xdut.xamp.vbs xdut.x xdut.xamp.xcore.y out xdut.xamp.xcore.bank_n0 xdut.xamp.xcore.bank_n1a xdut.xamp.xcore.bank_n1b xdut.xamp.xcore.bank_n2a xdut.xamp.xcore.bank_n2b xdut.xamp.xcore.bank_n2c xdut.xamp.xcore.bank_n2d
   let wave = v($node)
   let final = wave[length(wave) - 1]
   let late = (time - 1e-6) * (abs(wave - final) gt 1e-3)

@@ -1,6 +1,8 @@
 * Input trim bank
 
-.subckt lna_trim_bank g b2 b1 b0 vss
+* The unit nodes n0 to n2d are ports, so that the core names them as its own nets and a bench can
+* watch their discharge on the schematic and on the extracted core alike.
+.subckt lna_trim_bank g b2 b1 b0 n0 n1a n1b n2a n2b n2c n2d vss
 * bit 0: one 60 fF unit, effective LSB 8.5% of the code-4 resonating capacitance; switch Q above 20 at 2.44 GHz
 * every unit has its bottom plate on its switch node, where an on switch shorts the plate's substrate capacitance
 * and an off one leaves it in series with the unit; on g it would load the gate node at every code

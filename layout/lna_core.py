@@ -280,7 +280,7 @@ for n, node in enumerate(BANK):
     stub = snap((switch["left"] + switch["right"]) / 2)
     rect("M3", stub - 0.3, tracks[bit] - 0.4, stub + 0.3, switch["gate"].top)
     vias("M3", stub - 0.3, tracks[bit] - 0.4, stub + 0.3, tracks[bit] + 0.4)
-    label("xbank/" + node, "M2", center, (comb[0] + comb[1]) / 2)
+    label("bank_" + node, "M2", center, (comb[0] + comb[1]) / 2)
     lowest = head
 rect("TM1", trunk[0], bar[0], bank + pitch * (len(BANK) - 1.5) + 1.2, bar[1])
 for bit, y in tracks.items():

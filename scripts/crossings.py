@@ -34,8 +34,8 @@ def say(text):
 
 
 def read_config():
-    """Corners and stretch rows of the crossings configuration, through its includes."""
-    corners, stretch, pending = {}, set(), [CONFIG]
+    """Corners, stretch rows and typical-only rows of the crossings configuration, through its includes."""
+    corners, stretch, typical, pending = {}, set(), set(), [CONFIG]
     while pending:
         with open(ROOT / pending.pop(), "rb") as handle:
             config = tomllib.load(handle)
@@ -44,7 +44,8 @@ def read_config():
         for corner in config.get("corner", []):
             corners[corner["name"]] = corner
         stretch |= {row["name"] for row in config.get("spec", []) if row.get("stretch")}
-    return corners, stretch
+        typical |= {row["name"] for row in config.get("spec", []) if row.get("corners") == ["typ"]}
+    return corners, stretch, typical
 
 
 def describe(crossing, corner):
@@ -125,7 +126,7 @@ def cell(text):
     return text.replace("|", "\\|")
 
 
-def write_doc(records, corner_table, stretch):
+def write_doc(records, corner_table, stretch, typical):
     names = [name for name, _, _ in CROSSINGS]
     by_key = {(record["bench"], record["crossing"]): record for record in records}
     lines = [
@@ -167,7 +168,7 @@ def write_doc(records, corner_table, stretch):
         for name in names:
             record = by_key[(bench, name)]
             missed = [row["name"] for row in record["rows"]
-                      if row["status"].startswith("missed") and row["name"] not in stretch]
+                      if row["status"].startswith("missed") and row["name"] not in stretch | typical]
             if record["error"]:
                 result = f"failed: {record['error']}"
             elif missed:
@@ -176,7 +177,17 @@ def write_doc(records, corner_table, stretch):
                 result = "ran"
             lines.append(f"| {bench} | {name} | `{shlex.join(record['command'])}` | {cell(result)} |")
 
-    lines += ["", "### Rows", "", f"| Row | Limit | {' | '.join(names)} |", "|---|---|" + "---|" * len(names)]
+    lines += [
+        "",
+        "### Rows",
+        "",
+        "A row marked (typical only) is one that the specification states at the typical corner alone, such as "
+        "the supply power at 1.2 V and 27 C. signoff sim prints it at a crossing against the same limit, but the "
+        "specification does not judge it there, so a miss of such a row counts as no failure of the crossing.",
+        "",
+        f"| Row | Limit | {' | '.join(names)} |",
+        "|---|---|" + "---|" * len(names),
+    ]
     for bench in BENCHES:
         rows = {}
         for name in names:
@@ -188,6 +199,7 @@ def write_doc(records, corner_table, stretch):
         for row_name, entry in rows.items():
             values = " | ".join(cell(entry.get(name, "")) for name in names)
             label = f"{row_name} (stretch)" if row_name in stretch else row_name
+            label = f"{label} (typical only)" if row_name in typical else label
             lines.append(f"| {label} | {entry['limit']} | {values} |")
 
     lines += ["", "### Figures", "", f"| Figure | {' | '.join(names)} |", "|---|" + "---|" * len(names)]
@@ -203,7 +215,7 @@ def write_doc(records, corner_table, stretch):
 
 
 def main():
-    known, stretch = read_config()
+    known, stretch, typical = read_config()
     corner_table = {}
     for name, corner, settings in CROSSINGS:
         if corner not in known:
@@ -216,11 +228,11 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         records = list(pool.map(lambda job: run(*job), jobs))
 
-    write_doc(records, corner_table, stretch)
+    write_doc(records, corner_table, stretch, typical)
     failed = [f"{record['bench']} at {record['crossing']}" for record in records if record["error"]]
     missed = [f"{record['bench']}.{row['name']} at {record['crossing']}" for record in records
               for row in record["rows"]
-              if row["status"].startswith(("missed", "not measured")) and row["name"] not in stretch]
+              if row["status"].startswith(("missed", "not measured")) and row["name"] not in stretch | typical]
     say(f"wrote {DOC.relative_to(ROOT)}")
     for text in failed:
         say(f"failed: {text}")

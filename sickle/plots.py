@@ -23,6 +23,12 @@ def run_folder(bench):
     return folder
 
 
+def netlist(folder):
+    """Whether the run simulated the core from its extraction or from the schematic."""
+    cells = (folder / "cells.spice").read_text()
+    return "extracted core" if "lna_core, extracted by Magic" in cells else "schematic"
+
+
 def s11_plot():
     folder = run_folder("sparam")
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -31,7 +37,7 @@ def s11_plot():
         axis.plot(raw.scale / 1e9, 20 * np.log10(np.abs(raw["S_1_1"])), label=f"code {code}")
     axis.axvspan(2.40, 2.48, color="0.9")
     axis.axhline(-9, color="k", linewidth=0.8, linestyle="--")
-    axis.set(xlabel="frequency (GHz)", ylabel="S11 (dB)", title="S11 per trim code, typical, schematic")
+    axis.set(xlabel="frequency (GHz)", ylabel="S11 (dB)", title=f"S11 per trim code, typical, {netlist(folder)}")
     axis.legend(fontsize=6, ncol=2)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -39,7 +45,8 @@ def s11_plot():
 
 
 def gain_nf_plot():
-    gain_raw = read_raw(run_folder("sparam") / "gain.raw")
+    folder = run_folder("sparam")
+    gain_raw = read_raw(folder / "gain.raw")
     noise_raw = read_raw(run_folder("noise") / "noise.raw")
     gain = rf.voltage_gain_db(gain_raw["v(out)"], gain_raw["v(emf)"])
     nf = rf.noise_figure_db(noise_raw["inoise_spectrum"], 50.0, 27.0)
@@ -48,7 +55,7 @@ def gain_nf_plot():
     axis.plot(noise_raw.scale / 1e9, nf, "s-", label="NF (dB)")
     axis.axhline(12, color="C0", linewidth=0.8, linestyle="--")
     axis.axhline(4.5, color="C1", linewidth=0.8, linestyle="--")
-    axis.set(xlabel="frequency (GHz)", ylabel="dB", title="Gain and NF at the picked code, typical, schematic")
+    axis.set(xlabel="frequency (GHz)", ylabel="dB", title=f"Gain and NF at the picked code, typical, {netlist(folder)}")
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -43,10 +43,11 @@ HELD_UNIT_SIDE = 6.26
 HELD_SWITCH_W, HELD_SWITCH_NG = 12e-6, 4
 HELD_LS = 3.46e-9
 
-# Wire loads, estimated, as placed in the cells
-C_WIRE_G = 25e-15
-C_WIRE_GP = 10e-15
-C_WIRE_X = 20e-15
+# Wire loads of the drawn core, each net's extracted capacitance summed over all its neighbours
+# (signoff extract signoff/core.toml lna_core, C only); the sizing grounds them all
+C_WIRE_G = 76e-15
+C_WIRE_GP = 62e-15
+C_WIRE_X = 123e-15
 
 # Transresistance stage run
 IREF = 100e-6
@@ -878,7 +879,7 @@ def report(design, equal, gm_id, noise_rows, pmos_rows, c_resonant, codes, reach
           "  Lsp against CB in series with Cdeg + Cshunt, and with Cgs + bank + Cgd.")
     print(f"  shift up (code 0 against 4) {up:.2f} %, down (code 7 against 4) {down:.2f} %")
     print(f"  wiring at g {C_WIRE_G * fF:.0f} fF, gp {C_WIRE_GP * fF:.0f} fF, x {C_WIRE_X * fF:.0f} fF "
-          f"(estimates), pad {C_PAD * fF:.0f} fF, gate bias resistors {R_BIAS / 1e3:.0f} kohm, "
+          f"(extracted from the drawn core), pad {C_PAD * fF:.0f} fF, gate bias resistors {R_BIAS / 1e3:.0f} kohm, "
           f"bank pull-downs {R_PULLDOWN / 1e3:.0f} kohm")
     return forms, up, down
 

@@ -1,46 +1,50 @@
 # sickle-front
 
-sickle-front is a 2.4 GHz low-noise amplifier for the receiver of a wearable patch radio, on IHP SG13G2 with sg13_lv devices at 1.2 V. An NMOS and a PMOS in parallel form the transadmittance stage, each with its own source inductor, behind a series gate inductor. A shunt-feedback transresistance stage and a source follower drive the passive mixer's switch input. A 3-bit capacitor bank on the gate node trims the input match, and a replica bias sets both halves from the 100 uA reference.
+sickle-front is a 2.4 GHz low-noise amplifier for the receiver of a wearable patch radio, on IHP SG13G2 with sg13_lv devices at 1.2 V. An NMOS and a PMOS in parallel form the transadmittance stage, each with its own source inductor, behind a series gate inductor. A shunt-feedback transresistance stage and a source follower drive the passive mixer's switch input. A 3-bit capacitor bank on the gate node trims the input match, and a replica bias sets both halves from the 100 uA reference. The core (inverter stage, trim bank, transresistance stage, follower and their capacitors) is drawn as one cell, and every row of the specification is simulated on its extraction.
 
 ```
  50 ohm      rfin         rf          g
  source --+---- Lg ---+-- CB --+------+------------------------+
-          |   (Q 10)           |      |                        |
-        100 fF            trim bank   CC1 -- gp               20 kohm rhigh -- replica bias
+          |  6.0 nH            |      |                        |
+        100 fF           trim bank   CC1 -- gp               20 kohm rhigh -- replica bias
         pad+ESD          (b2 b1 b0)    |                          (servoed replicas of MN1, MP1, MP2)
                                |       |
-                       vss - Lsn - MN1   MP1 - Lsp - vdd
+                   vss - Lsn - MN1   MP1 - Lsp - vdd      (Lsn = Lsp = 3.46 nH)
                                    |     |
                                    +--x--+
                                       |
-                    transresistance stage (MN2, MP2, Rf = 185 ohm)
+                    transresistance stage (MN2, MP2, Rf = 210 ohm)
                                       |
                                       y -- CC3 -- follower (MN3, sink MN4) -- out -- 250 fF || 2 kohm
+           |<------------------- drawn core lna_core ------------------->|
 ```
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/sickle.toml` on the schematic (hand-written SPICE of every block on the kit's transistors, with estimated wire loads). Nothing has been drawn or extracted yet, so no figure is from an extracted layout, and none is from the model, which does not exist yet. The whole-circuit figures are taken at the trim code that the bench picks at that corner.
+Each row has a schematic column (S) and an extracted column (E) at each corner. The extracted figures come from `signoff run signoff/sickle.toml`, which simulates lna_core from its extracted layout (Magic, capacitance only) and the bias and the three inductors from their SPICE netlists. The schematic figures come from `signoff sim signoff/sickle.toml sparam noise tran ip3 supply loop servo --schematic`, the same benches on the hand-written netlists of the core. The schematic has no wire loads, and Lg is set for the drawn core's gate node, so on the schematic the input resonance sits higher and the trim picks code 5 or 6 where the extracted core takes code 3 or 4. No figure is from the model, which is not built yet. Every whole-circuit figure is taken at the trim code that the bench picks at that corner.
 
-| Row | Limit | typ | slow | cold | fast | Status |
-|---|---|---|---|---|---|---|
-| Voltage gain, 2.40 to 2.48 GHz (dB) | 12 or more | 13.51 | 13.54 | 14.15 | 13.53 | met, schematic |
-| Gain under mismatch, 10 samples at typ and at cold (dB) | 12 or more | 13.30 to 13.70 | | 14.10 to 14.32 | | open: 4 of 20 samples stop at the operating-point check |
-| NF, 2.40 to 2.48 GHz, 290 K source (dB) | 4.5 or less | 3.11 | 3.58 | 2.60 | 2.69 | met, schematic |
-| NF stretch (dB) | 3.5 or less | 3.11 | 3.58 | 2.60 | 2.69 | missed at slow (stretch) |
-| S11 after trim, in band (dB) | -9 or less | -28.6 | -25.2 | -23.2 | -22.7 | met, schematic |
-| Trim shift up, code 4 to 0 (%) | 5 or more | 20.6 | | | | met, schematic |
-| Trim shift down, code 4 to 7 (%) | 5 or more | 8.97 | | | | met, schematic |
-| Rollett K, 0.1 to 10 GHz, every code | above 1 | 59.1 | 61.9 | 57.0 | 56.6 | met, schematic |
-| Rollett \|delta\|, 0.1 to 10 GHz, every code | below 1 | 0.408 | 0.412 | 0.410 | 0.412 | met, schematic |
-| IIP3, tones at 2.43 and 2.45 GHz (dBm) | -10 or more | 1.97 | -0.19 | -1.35 | 2.53 | met, schematic (stretch -6 met too) |
-| Transient gain at 2.44 GHz, -40 dBm tone (dB) | 12 or more | 13.71 | 13.74 | 14.37 | 13.72 | met, schematic |
-| Supply power at 1.2 V, 27 C (mW) | 13 or less | 12.78 | | | | met, schematic |
-| Start-up, end of ramp to operating point (us) | 10 or less | 2.77 | 3.16 | 3.78 | 2.18 | met, schematic |
-| Transresistance loop phase margin (deg) | 45 or more | 93.4 | 93.5 | 93.5 | 93.4 | met, schematic |
-| Model gain error (dB) | 1 or less | | | | | open: the model is not built yet |
+| Row | Limit | typ S | typ E | slow S | slow E | cold S | cold E | fast S | fast E | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Voltage gain, 2.40 to 2.48 GHz (dB) | 12 or more | 14.55 | 13.85 | 14.46 | 13.57 | 15.18 | 14.45 | 14.59 | 13.80 | met, extracted |
+| Gain under mismatch, 10 samples at typ and at cold (dB) | 12 or more | 14.41 to 14.80, 1 of 10 stopped | 13.79 to 13.97 | | | 15.12 to 15.39, 1 of 10 stopped | 14.39 to 14.55 | | | met, extracted (20 of 20 ran) |
+| NF, 2.40 to 2.48 GHz, 290 K source (dB) | 4.5 or less | 2.92 | 2.96 | 3.45 | 3.55 | 2.40 | 2.44 | 2.49 | 2.59 | met, extracted |
+| NF stretch (dB) | 3.5 or less | 2.92 | 2.96 | 3.45 | 3.55 | 2.40 | 2.44 | 2.49 | 2.59 | stretch missed at slow, extracted |
+| S11 after trim, in band (dB) | -9 or less | -18.7 | -20.9 | -22.0 | -26.5 | -19.6 | -22.1 | -16.3 | -18.4 | met, extracted |
+| Trim shift up, code 4 to 0 (%) | 5 or more | 23.0 | 16.2 | | | | | | | met, extracted |
+| Trim shift down, code 4 to 7 (%) | 5 or more | 9.47 | 7.41 | | | | | | | met, extracted |
+| Rollett K, 0.1 to 10 GHz, every code | above 1 | 42.8 | 53.7 | 45.4 | 56.2 | 42.1 | 52.5 | 40.5 | 51.9 | met, extracted |
+| Rollett \|delta\|, 0.1 to 10 GHz, every code | below 1 | 0.399 | 0.438 | 0.405 | 0.446 | 0.402 | 0.440 | 0.399 | 0.437 | met, extracted |
+| IIP3, tones at 2.43 and 2.45 GHz (dBm) | -10 or more | -0.32 | -0.11 | -3.02 | -2.35 | no value (IM3 slope 3.56) | -3.44 | 0.47 | 0.75 | met, extracted (stretch -6 met too) |
+| Transient gain at 2.44 GHz, -40 dBm tone (dB) | 12 or more | 14.73 | 14.04 | 14.65 | 13.78 | 15.37 | 14.65 | 14.75 | 13.99 | met, extracted |
+| Supply power at 1.2 V, 27 C (mW) | 13 or less | 12.41 | 12.41 | | | | | | | met, extracted |
+| Start-up, end of ramp to operating point (us) | 10 or less | 3.03 | 3.05 | 3.39 | 3.43 | 2.31 | 2.44 | 2.51 | 2.52 | met, extracted |
+| Transresistance loop phase margin (deg) | 45 or more | 93.7 | 92.9 | 94.3 | 93.8 | 94.9 | 94.2 | 93.7 | 92.7 | met, extracted |
+| Servo loops' phase margin, worst of three (deg) | 45 or more | 66.6 | 66.6 | 71.7 | 71.7 | 62.2 | 62.2 | 61.0 | 61.0 | met, extracted |
+| Model gain error (dB) | 1 or less | | | | | | | | | open: the model is not built yet |
 
-The rows that the requirements judge on extracted transistors (gain, NF, S11, trim, K and delta) are met on the schematic only. They stay open on the pending list until the core is drawn and extracted. The full list of open items is `signoff/pending`, which `make test` prints.
+The gain row is also judged by `signoff run signoff/core.toml` on the drawn core alone in the whole amplifier: 13.57 to 14.45 dB over the four corners, with DRC clean and LVS matched. On the schematic, one mismatch sample at typical and one at cold stop at the operating-point check (I(MN1) 4.24 mA against its 5% window), because the schematic draws MN1's mismatch once for all 88 fingers; on the extracted core every finger is its own device and all 20 samples run. The schematic's IIP3 at cold has no value because the bench's IM3 slope check (2.5 to 3.5 dB/dB) stopped at 3.56; the extracted core gives 3.48 there. The servo loops sit in the bias, which is not drawn, so their figures barely move between the columns.
+
+The corner crossings that CI does not run (fast transistors hot at low supply, passives against the transistors) were run once by `make crossings` on the extracted core; every row was met there, with the least gain 12.41 dB at ff, 1.08 V and 85 C (doc/crossings.md). The open items are in `signoff/pending`, which `make test` prints.
 
 ## Getting started
 
@@ -48,12 +52,12 @@ The machine needs `signoff`, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. E
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make` | runs every bench of the whole amplifier at the typical corner and prints its figures | about 1 minute |
-| `make test` | runs the pytest suite, then `signoff run` on each configuration in `signoff/`, then prints the pending list | about 2 minutes |
+| `make` | draws the core, then runs every bench of the whole amplifier at the typical corner on the extracted core and prints its figures | about 6 minutes |
+| `make test` | runs the pytest suite and the layout-rule measurement, then `signoff run` on each configuration in `signoff/`, then prints the pending list | about 20 minutes |
 
-`signoff` is the project's sign-off tool and is not part of this repository. A run is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this first cut.
+`signoff` is the project's sign-off tool and is not part of this repository. A run is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run signoff/core.toml` ends in SIGNOFF PASS; `signoff run signoff/sickle.toml` ends in SIGNOFF OPEN, because the model and the trim register are not built yet.
 
-Other targets: `make sizing` prints the input-stage sizes and the predicted input impedance from the gm/ID tables, `make tables` regenerates those tables, and `make plots` redraws the plots in `doc/plots/` from the typical-corner runs.
+The layout needs KLayout with its Python module (`klayout` on PATH and `$PYTHON_EXE`, as on the sign-off machine). Other targets: `make layout` draws the core into `build/layout/lna_core.gds` and its picture into `doc/plots/layout.png`, `make rules` measures two of the kit's rules on it, `make crossings` runs the corner crossings once (about 12 minutes) and rewrites `doc/crossings.md`, `make sizing` prints the input-stage sizes and the predicted input impedance from the gm/ID tables, `make tables` regenerates those tables, and `make plots` redraws the plots in `doc/plots/` from the typical-corner runs.
 
 ## Blocks
 
@@ -62,15 +66,16 @@ Other targets: `make sizing` prints the input-stage sizes and the predicted inpu
 | Inverter stage (CB, CC1, MN1, MP1) | ip/lna_inverter.sp | rf g gp x sn sp vdd vss |
 | Transresistance stage (MN2, MP2, CC2, Rf) | ip/lna_tia.sp | x fb y gt vdd vss |
 | Source follower (CC3, MN3, MN4) | ip/lna_follower.sp | y out gf vbs vdd vss |
-| Replica bias | ip/lna_bias.sp | iref g gp gt gf vbs vdd vss |
-| Trim bank (4:2:1 cap_cmim units, NMOS switches) | ip/lna_trim_bank.sp | g b2 b1 b0 vss |
-| Core (the four signal blocks) | ip/lna_core.sp | rf g sn sp out b2 b1 b0 gp gt gf vbs vdd vss |
-| Top (core, bias, Lg, Lsn, Lsp) | ip/lna_top.sp | rfin out iref b2 b1 b0 vdd vss |
+| Replica bias | ip/lna_bias.sp | iref g gp gt gf vbs xn1 sense1 xp1 sense2 xp2 sense3 vdd vss |
+| Trim bank (4:2:1 cap_cmim units, NMOS switches) | ip/lna_trim_bank.sp | g b2 b1 b0 n0 n1a n1b n2a n2b n2c n2d vss |
+| Core, the drawn cell (the four signal blocks) | ip/lna_core.sp | rf g sn sp x fb out b2 b1 b0 gp gt gf vbs vdd vss |
+| Amplifier with its loops open (core, bias, Lg, Lsn, Lsp), for the loop and servo benches | ip/lna_top.sp, lna_open | rfin out iref b2 b1 b0 x fb xn1 sense1 xp1 sense2 xp2 sense3 vdd vss |
+| Top (lna_open with every loop closed) | ip/lna_top.sp, lna_top | rfin out iref b2 b1 b0 vdd vss |
 | Inductor, Q of 10 at 2.44 GHz | ip/inductor_q10.sp | a b |
 
-Estimated wire loads are plain capacitors in each block, and the junction areas are left to the kit's models, which compute them from w and ng. The three inductors are the lumped Q = 10 model, outside the core that will be drawn.
+The block netlists carry no wire loads: the wiring comes from the drawn core's extraction (757 fF in all; 76 fF at `g`, 62 fF at `gp`, 123 fF at `x`). The junction areas in the schematic are left to the kit's models, which compute them from w and ng. The three inductors are the lumped Q = 10 model, outside the drawn core.
 
-The port `fb` of the transresistance stage is the end of Rf at `x`. The core ties it to `x`, and the loop bench breaks the loop there.
+The port `fb` of the transresistance stage is the end of Rf at `x`. The core brings `x` and `fb` out, and lna_top joins them outside the drawn cell, so the loop bench breaks that loop in lna_open. lna_open also leaves each servo loop of the bias open between its replica drain (`xn1`, `xp1`, `xp2`) and its servo input (`sense1` to `sense3`). The bank brings its unit nodes out so that the core names them (`bank_n0` to `bank_n2d`) and the supply bench watches their discharge on the schematic and on the extraction alike.
 
 Code 4 (`b2` high) is mid code, and a higher code adds capacitance and lowers the input resonance. The bench drives the code bits from vdd-level sources through 1 kohm.
 
@@ -80,11 +85,47 @@ The trim sweeps the eight codes at each corner and keeps the code with the lowes
 
 | Code | Resonance (GHz) | Re(Zin) at resonance (ohm) |
 |---|---|---|
-| 0 | 2.931 | 77.9 |
-| 4 | 2.431 | 48.8 |
-| 7 | 2.213 | 38.6 |
+| 0 | 2.851 | 62.7 |
+| 4 | 2.453 | 42.3 |
+| 7 | 2.272 | 34.5 |
 
-These figures come from the sparam bench at typical on the schematic (`signoff run signoff/sickle.toml`). The resonance is where Im(Zin) at `rfin`, pad capacitance included, crosses zero. The sizing script (`make sizing`) predicts them within 1.6% on resonance and 2.3% on Re(Zin), and the design review has the comparison.
+These figures come from the sparam bench at typical on the extracted core (`signoff run signoff/sickle.toml`). The resonance is where Im(Zin) at `rfin`, pad capacitance included, crosses zero. The sizing script (`make sizing`, with the extracted wire loads) predicts them within 1.5% on resonance and 6.9% on Re(Zin), and the design review has the comparison.
+
+## Layout
+
+`make layout` runs `layout/lna_core.py` in KLayout, which places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, rhigh) and draws the wires between them into `build/layout/lna_core.gds`, and draws `doc/plots/layout.png` from that GDS. The GDS is not committed. The core is 265.3 by 154.1 um (40877 um2 by LVS).
+
+![Drawn core](doc/plots/layout.png)
+
+- One band of transistors, NMOS below and PMOS above: MN1 and MP1 are mirrored about the `x` comb, MN2 and MP2 about the `y` comb, and the follower sits at the right end. Each row is centred on the other, so that the fingers sit symmetric about the shared comb.
+- The seven bank units form one row at one orientation, ordered dummy, n2a, n1a, n2b, n0, n2c, n1b, n2d, dummy, so that each bit's units share a centre; the two dummies have both plates on vss and LVS drops them.
+- Each MIM's bottom plate is on the node where its substrate capacitance costs least (the reason stands beside each device in `ip/`). CC2 is two units, because one plate of its size would pass the kit's largest MIM.
+- Every port is labelled on metal in the top cell, as are `y` and the bank nodes `bank_n0` to `bank_n2d`; vss is the only substrate net.
+- The source paths of MN1 and MP1 reach their ports through strips, via arrays at every level and a TopMetal2 spread. `make layout` prints their resistance from the kit's typical sheet and via resistances: 128 mohm for `sn` and 115 mohm for `sp`, under the 0.2 ohm that the replicas' source resistors can ignore. This is the script's own sum over the shapes it draws; the sign-off extraction is capacitance only.
+
+`signoff run signoff/core.toml` runs the kit's DRC (no violation), LVS (33 devices and 16 ports match) and extraction (757 fF of wiring) on lna_core, and the gain row around the extracted core. `make rules` runs `scripts/layout_rules.py`, which measures two of the kit's rules on the GDS and fails when a figure breaks its rule:
+
+| Rule | What is measured | Measured | Limit |
+|---|---|---|---|
+| LU.b | farthest part of an N+ area outside NWell from a substrate tie | 16.80 um | 20 um or less |
+| M1.e | space beside Metal1 wider than 0.3 um over a run above 1 um | 0.40 um | 0.22 um or more |
+| M2.e | space beside Metal2 wider than 0.39 um over a run above 1 um | 0.40 um | 0.24 um or more |
+| M3.e | space beside Metal3 wider than 0.39 um over a run above 1 um | above 0.96 um (none nearer) | 0.24 um or more |
+| M4.e | space beside Metal4 wider than 0.39 um over a run above 1 um | 0.80 um | 0.24 um or more |
+| M5.e | space beside Metal5 wider than 0.39 um over a run above 1 um | 0.54 um | 0.24 um or more |
+| M5.f | space beside Metal5 where width and run pass 10 um | 1.00 um | 0.6 um or more |
+| M1.f to M4.f | lines of Metal1 to Metal4 wider than 10 um | none | |
+| TM2.bR | TopMetal2 lines wider than 5 um | none | |
+
+## Planted faults
+
+Each configuration that judges a part plants one slip in a copy of the project and checks that a row catches it (`faults` in `signoff run`). The patches are in `tests/faults/`, and each says in its first lines that it is a deliberate test bug.
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| rf_short | signoff/core.toml | the layout script draws Rf 0.52 um long in place of 1.52 um (LVS does not compare resistor bodies) | the gain row on the extracted core: 7.84 to 9.06 dB against 12 dB |
+| slow_gate_resistor | signoff/sickle.toml | MP2's gate resistor in the bias typed l=60u, 200 kohm in place of 20 kohm | the start-up row: 16.4 us at typical and 17.9 us at slow against 10 us (`signoff sim` on a patched copy) |
+| servo_comp_cap | signoff/sickle.toml | the MP1 servo's compensation capacitor typed 0.54 pF in place of 5.4 pF | not caught: the loop keeps 51.7 degrees at fast against 45; a listed miss on `signoff/pending` (design notes, A planted compensation slip that the servo row cannot see) |
 
 ## Benches and product code
 
@@ -94,15 +135,17 @@ These figures come from the sparam bench at typical on the schematic (`signoff r
 | noise | command: trim, then .noise over the band | nf_db |
 | ip3 | command: trim, then two tones at -30 and -25 dBm each | iip3_dbm, im3_slope |
 | tran | command: trim, then a -40 dBm tone at 2.44 GHz | gain_db |
-| supply | deck: vdd ramp over 1 us, then idle | power_mw, settle_us |
-| loop | deck: Tian's method between `fb` and `x`, the whole amplifier attached | pm_deg, ugf_ghz |
+| supply | deck: vdd ramp over 1 us, first 2 us at a 200 ps step, then idle to 20 us | power_mw, settle_us |
+| loop | deck: Tian's method between `fb` and `x` in lna_open, the whole amplifier attached | pm_deg, ugf_ghz |
+| servo | deck: Tian's method at each of the three servo loops of the bias in lna_open | pm_deg (one for each loop), ugf1_mhz to ugf3_mhz |
 
-Every bench checks its operating point after `.op` with the source attached and stops on a wrong one: V(g) must lie within 20 mV of the MN1 replica's gate, and I(MN1) and I(MP1) within 5% of 4 mA.
+Every bench checks its operating point after `.op` with the source attached and stops on a wrong one: V(g) must lie within 20 mV of the MN1 replica's gate, I(MN1) and I(MP1) within 5% of 4 mA, V(x) within 0.50 to 0.75 V, V(y) within 150 mV of V(x), and V(out) within 0.35 to 0.70 V. The limits are written once, in `sickle/bench.py`; the command benches apply them themselves, and the plain decks print `op_*` figures that `benches/op_check.py` judges after each run.
 
-The measurements (S-parameters, voltage gain from half the source EMF, Rollett K and |delta|, NF referred to a 290 K source at any die temperature, two-tone IIP3 and the trim pick) are in `sickle/rf.py`, and `sickle/raw.py` reads ngspice raw files through spicelib. Both raise an error on a missing or garbled input and never return a made-up number. The tests in `tests/` check them against a resistive attenuator at 27 C and at 85 C, a polynomial of known IP3, S11 minima in both orders, and missing and garbled raw files. No test case is a listed miss at present.
+The measurements (S-parameters, voltage gain from half the source EMF, Rollett K and |delta|, NF referred to a 290 K source at any die temperature, two-tone IIP3 and the trim pick) are in `sickle/rf.py`, and `sickle/raw.py` reads ngspice raw files through spicelib. Both raise an error on a missing or garbled input and never return a made-up number. The tests in `tests/` check them against a resistive attenuator at 27 C and at 85 C, a polynomial of known IP3, S11 minima in both orders, and missing and garbled raw files. No pytest case is a listed miss at present; the planted fault servo_comp_cap is one (see Planted faults).
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
 - `doc/design_notes.md`: each design failure met so far, with its cause and fix.
-- `doc/plots/`: S11 per trim code, and gain and NF at the picked code, both at typical on the schematic (`make plots`).
+- `doc/crossings.md`: the one-off runs at the corner crossings, with the command of each (`make crossings`).
+- `doc/plots/`: S11 per trim code, and gain and NF at the picked code, at typical on the extracted core (`make plots`), and the layout of the core (`make layout`).

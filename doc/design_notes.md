@@ -36,7 +36,7 @@ In the S-parameter bench, `rfin` is isolated at DC by the port's 1 nF block and 
 
 ## Mismatch samples stop at the operating-point check
 
-This note is open. The gain_mismatch row runs the sparam bench on 10 fixed-seed samples at typical and 10 at cold. Every bench stops when I(MN1) or I(MP1) is more than 5% off 4 mA, and the replica chain of MN1 (its own replica, the copy of the MP1 replica that feeds it, and the sink) mismatches MN1 by about 3% sigma.
+On the schematic this note stays open; on the extracted core the row is met (see the third attempt below). The gain_mismatch row runs the sparam bench on 10 fixed-seed samples at typical and 10 at cold. Every bench stops when I(MN1) or I(MP1) is more than 5% off 4 mA, and the replica chain of MN1 (its own replica, the copy of the MP1 replica that feeds it, and the sink) mismatches MN1 by about 3% sigma.
 
 | Attempt | Change | Samples stopped | Gain of the samples that ran |
 |---|---|---|---|
@@ -51,4 +51,66 @@ The plan keeps the transresistance stage's input impedance Zx at 20 ohm or less 
 
 ## Gain of 12.5 dB with slow transistors and fast passives
 
-Rf is rppd, and its sheet resistance moves against the transistors at both CI extremes only in the direction that helps (wcs with ss, bcs with ff). With ss transistors at 1.08 V and 85 C and bcs passives, Rf falls to 169 ohm and the sparam bench gave 12.50 dB with Rf drawn for 185 ohm (`signoff sim crossings/sickle.toml sparam --corner slow_fastpass`, schematic). Extraction would have taken the rest of the margin. Rf was lengthened to 1.52 um (210 ohm at typical, 193 ohm with bcs passives), and the same run now gives 13.20 dB, with 14.14, 14.14, 14.73 and 14.05 dB at typ, slow, cold and fast. The input match moved little (S11 after trim -29.7 dB at typical), and IIP3 at cold fell from -1.35 to -1.86 dBm.
+Rf is rppd, and its sheet resistance moves against the transistors at both CI extremes only in the direction that helps (wcs with ss, bcs with ff). With ss transistors at 1.08 V and 85 C and bcs passives, Rf falls to 169 ohm and the sparam bench gave 12.50 dB with Rf drawn for 185 ohm (`signoff sim crossings/sickle.toml sparam --corner slow_fastpass`, schematic). Extraction would have taken the rest of the margin. Rf was lengthened to 1.52 um (210 ohm at typical, 193 ohm with bcs passives), and the same run now gives 13.20 dB, with 14.14, 14.14, 14.73 and 14.05 dB at typ, slow, cold and fast. The input match moved little (S11 after trim -29.7 dB at typical), and IIP3 at cold fell from -1.35 to -1.86 dBm. On the extracted core, after the changes below, the same crossing gives 12.52 dB (`make crossings`), so the extraction took about 0.7 dB of the margin there.
+
+## Servo loops with 30 to 48 degrees of phase margin
+
+The servo bench (Tian's method at each servo output, the whole amplifier attached) gave 29.4 to 47.7 degrees over the four corners with 0.6 pF compensation capacitors. The 20 kohm gate resistor loads the servo's output above about 1 MHz, so a small capacitor at that output set no dominant pole, and the replica drain pole and the PMOS mirror pole of the servo stood near unity gain. The tails were cut to 10 uA (a low pair gm), and each compensation capacitor was raised to 5.4 pF, so that each loop crosses unity at 11 to 30 MHz, under the replica drain pole. The servo bench then gave 62.6 to 78.5 degrees on the schematic (`signoff sim signoff/sickle.toml servo --corner typ,slow,cold,fast`, before the core was extracted).
+
+## MN1 replica fed from a short-channel copy
+
+The MN1 replica took its current from a short-channel copy of the MP1 replica, so two short-channel mismatches stood in series ahead of MN1, and that copy's current moved with the supply (+5.3% at fast). The MN1 replica is now fed from a long-channel PMOS mirror of the reference with a cascode diode on its sink (xmrc, xms1c). The two stage-1 replica branches and the servo tails were trimmed together, and the bias current fell from 1.42 to 1.16 mA.
+
+## The supply bench's step hid the servo loops
+
+The supply bench stepped at up to 5 ns with gear integration, which damps a mode at 100 to 200 MHz, so its settle time could not show a servo ringing. It now runs the first 2 us at a 50 ps step and then 20 us at 5 ns. Even so, a fine-step start-up did not expose the weak servos before their repair: a start-up transient is not a stability test, and the servo bench is the one that judges them.
+
+## V(x) under 0.5 V at fast transistors, 1.08 V and 85 C
+
+With MN2 at 240 um, V(x) fell to 0.450 V at ff, 1.08 V and 85 C (`signoff sim crossings/sickle.toml loop --corner fast --at vdd=1.08 --at temp=85`), under the 0.5 V floor of the operating-point check, and the bench stopped. MN2 carried about 10 uA/um there, so its VGS sat near threshold and V(x) followed the threshold down. MN2 was cut to 100 um (40 fingers) and its reference diode fed with 62 uA (xmp2 at 75 um), which keeps MN2's current density at about 25 uA/um and lifts V(x) above 0.5 V at that crossing.
+
+## Input resonance moved down with the drawn gate node
+
+The extracted core adds about 76 fF of wiring at the gate node (25 fF had been estimated), 141 fF at `x` and 129 fF at `y`. With the wire loads taken out of the schematic and the extraction in, the code-4 resonance fell from about 2.49 to 2.23 GHz and the trim ran to an end code. Lg was cut from 7.0 to 6.0 nH, which puts the code-4 resonance at 2.45 GHz on the extracted core (`signoff sim signoff/sickle.toml sparam --corner typ --samples 0`).
+
+## Layout: a KLayout transform that moved nothing
+
+`pya.DTrans(x, y)` with two integers is read as rotation and mirror codes, not as a displacement, so the first placements landed at the origin. Placement now uses `pya.DTrans(pya.DVector(x, y))`.
+
+## Layout: overlapping via arrays
+
+Via arrays drawn separately for each crossing of two wires overlapped where wires crossed twice, and the kit's deck failed V1.a and the like on the merged shapes. Each crossing now draws one array, sized from the overlap of the two wires.
+
+## Layout: wire loads failed LVS
+
+The estimated wire loads were ideal capacitors in the block netlists; LVS refuses ideal elements, and the extraction now gives the wiring. They were removed from the schematic.
+
+## Layout: gate-to-source coupling
+
+The first drawing coupled the gate node to MN1's source plate by 31.8 fF, which adds to Cgs in front of the degeneration. The gap between the gate comb and the source plate was opened to 2.6 um, and the coupling fell to 19.7 fF.
+
+## Mismatch: third attempt
+
+The third attempt is the long-channel feed of the MN1 replica above (no short-channel copy in series). `signoff run signoff/sickle.toml` on the schematic stopped 2 of 20 samples (seed 6 at typical and at cold, I(MN1) 4.248 and 4.229 mA against the 4.2 mA edge of the window); the 18 that ran gave 13.90 to 15.02 dB and V(y) - V(x) of -41 to +36 mV. What is left is MN1's own mismatch: ngspice draws a device's mismatch once for the whole 88-finger instance, as for a single device of that size, which gives about 1.6% sigma of current, and the replica adds about 1.7%. Together they make about 2.3% sigma, and a 5% window then stops about 3% of samples at each of the two edges.
+
+On the extracted core the same attempt runs all 20 samples: 13.79 to 14.55 dB, with V(y) - V(x) of -50 to +12 mV (`signoff run signoff/sickle.toml`, extracted core). Magic extracts each of MN1's 88 fingers as its own device, so the kit's mismatch is drawn for each finger and averages over them, as it does in silicon; the schematic's single 88-finger instance takes one draw for the whole device and overstates MN1's share. The row is judged on the extracted core and is met there. The schematic run (`signoff sim signoff/sickle.toml sparam --schematic`) still stops 2 of 20 samples (seed 6 at typical and at cold, I(MN1) 4.240 mA).
+
+## Probes that the extraction does not have
+
+The first run of the supply bench on the extracted core stopped with `no such function as tran1.v`: it watched the bank's unit nodes as `xdut.xamp.xcore.xbank.n0` and so on, a name that exists only in the schematic's hierarchy, while Magic's flat netlist calls the same net `xbank_n0`. The bank now brings its unit nodes out as ports, the core names them `bank_n0` to `bank_n2d`, the layout labels them so in the top cell, and the bench watches `xdut.xamp.xcore.bank_n0`, which is the same net in both netlists.
+
+## Benches past their time-out on the extracted core
+
+The extracted core has 514 single-finger transistors where the schematic has a few multi-finger instances, and the first whole run on it ran the ip3 bench past its 10 minutes at every corner (two 120 ns runs at a 5 ps step, one after the other) and took about 10 minutes for each supply run (2 us at 50 ps). The ip3 bench now steps at 10 ps and runs its two levels at once: at typical on the extracted core the -30 dBm IIP3 moved from -0.198 to -0.113 dBm against the 5 ps step, and one level takes about 4 minutes on a free core. The supply bench's fine run steps at 200 ps, still 25 points a period of a 200 MHz servo mode, and takes about 3.5 minutes.
+
+## IM3 slope near the edge of its range at cold
+
+At cold the ip3 bench on the extracted core gives an IM3 slope of 3.48 dB/dB between -30 and -25 dBm a tone (`signoff sim signoff/sickle.toml ip3 --corner cold --samples 0`), against the 2.5 to 3.5 range in which the bench takes the figure as third order. IIP3 is -3.44 dBm from -30 dBm and -4.73 dBm from -25 dBm, so fifth-order terms start to show at the higher level. At cold V(out) sits at 0.38 V and the follower's sink has the least room. The row (-10 dBm) and its stretch (-6 dBm) are met; the slope is not a limit, and the bench reports the -30 dBm figure.
+
+## Rf above the plan's range
+
+The plan keeps Rf within 100 to 200 ohm for Zx and the IIP3 budget. Rf is 210 ohm at typical (193 ohm with bcs passives) for the gain at slow transistors with fast passives (see above). On the schematic the longer Rf moved IIP3 at cold from -1.35 to -1.86 dBm. On the extracted core, with MN2 also cut to 100 um, IIP3 at cold is -3.44 dBm, still 6.6 dB inside the -10 dBm row; which of the two changes costs more of it was not separated by a run.
+
+## A planted compensation slip that the servo row cannot see
+
+The first circuit fault planted for the servo_stability row typed xcomp2 at 0.54 pF in place of 5.4 pF. The servo bench still gave 51.7 degrees for the MP1 loop at fast, and 53.2 degrees with the capacitor at 0.054 pF (`signoff sim signoff/sickle.toml servo --corner fast,typ` on a patched copy), so the row never fails. Cutting the servo tails to 10 uA lowered the pair gm enough that each loop is stable without its capacitor; the 5.4 pF capacitors raise the MP1 loop from 53 to 69 degrees at fast and bring its crossing from 209 to 22 MHz, well under the replica drain poles. The fault stays in as a listed miss on signoff/pending, and a second slip in the same block, MP2's gate resistor typed at 200 kohm, is caught by the start-up row (16.4 us at typical and 17.9 us at slow against 10 us, `signoff sim signoff/sickle.toml supply --corner typ,slow` on a patched copy).
