@@ -51,7 +51,7 @@ The plan keeps the transresistance stage's input impedance Zx at 20 ohm or less 
 
 ## Gain of 12.5 dB with slow transistors and fast passives
 
-Rf is rppd, and its sheet resistance moves against the transistors at both CI extremes only in the direction that helps (wcs with ss, bcs with ff). With ss transistors at 1.08 V and 85 C and bcs passives, Rf falls to 169 ohm and the sparam bench gave 12.50 dB with Rf drawn for 185 ohm (`signoff sim crossings/sickle.toml sparam --corner slow_fastpass`, schematic). Extraction would have taken the rest of the margin. Rf was lengthened to 1.52 um (210 ohm at typical, 193 ohm with bcs passives), and the same run now gives 13.20 dB, with 14.14, 14.14, 14.73 and 14.05 dB at typ, slow, cold and fast. The input match moved little (S11 after trim -29.7 dB at typical), and IIP3 at cold fell from -1.35 to -1.86 dBm. On the extracted core, after the changes below, the same crossing gives 12.52 dB (`make crossings`), so the extraction took about 0.7 dB of the margin there.
+Rf is rppd, and its sheet resistance moves against the transistors at both CI extremes only in the direction that helps (wcs with ss, bcs with ff). With ss transistors at 1.08 V and 85 C and bcs passives, Rf falls to 169 ohm and the sparam bench gave 12.50 dB with Rf drawn for 185 ohm (`signoff sim crossings/sickle.toml sparam --corner slow_fastpass`, schematic). Extraction would have taken the rest of the margin. Rf was lengthened to 1.52 um (210 ohm at typical, 193 ohm with bcs passives), and the same run now gives 13.20 dB, with 14.14, 14.14, 14.73 and 14.05 dB at typ, slow, cold and fast. The input match moved little (S11 after trim -29.7 dB at typical), and IIP3 at cold fell from -1.35 to -1.86 dBm. On the extracted core, after the changes below, the same crossing gives 12.52 dB (`make crossings`), 0.68 dB under the schematic figure above, from the extraction and those changes together.
 
 ## Servo loops with 30 to 48 degrees of phase margin
 
