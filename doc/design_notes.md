@@ -114,3 +114,7 @@ The plan keeps Rf within 100 to 200 ohm for Zx and the IIP3 budget. Rf is 210 oh
 ## A planted compensation slip that the servo row cannot see
 
 The first circuit fault planted for the servo_stability row typed xcomp2 at 0.54 pF in place of 5.4 pF. The servo bench still gave 51.7 degrees for the MP1 loop at fast, and 53.2 degrees with the capacitor at 0.054 pF (`signoff sim signoff/sickle.toml servo --corner fast,typ` on a patched copy), so the row never fails. Cutting the servo tails to 10 uA lowered the pair gm enough that each loop is stable without its capacitor; the 5.4 pF capacitors raise the MP1 loop from 53 to 69 degrees at fast and bring its crossing from 209 to 22 MHz, well under the replica drain poles. The fault stays in as a listed miss on signoff/pending, and a second slip in the same block, MP2's gate resistor typed at 200 kohm, is caught by the start-up row (16.4 us at typical and 17.9 us at slow against 10 us, `signoff sim signoff/sickle.toml supply --corner typ,slow` on a patched copy).
+
+## Layout rules: where the measurement and the kit's deck differ
+
+The specification asks for two rules to be measured on the drawn core by the project's own script (`make rules`). Two differences from the kit's KLayout deck were found while that script was written, and each is kept as a test case in tests/test_layout_rules.py. The wide-line space rules (M1.e to M5.e, M5.f): the deck's check is shielded, so a wide line's own edge can hide a wide neighbour, and the test comments record that the deck passes two 12 um Metal3 squares 0.5 um apart; the script measures with shielding off and fails them. LU.b: the deck flags only N+ shapes that do not touch the tie sized by 20 um, so the far end of a long N+ strip can lie 25 um from a tie and pass; the script samples every part of each N+ area. On the drawn core both measure inside their rules (LU.b 16.80 um, the nearest space beside a wide line 0.40 um on Metal1 and Metal2).
