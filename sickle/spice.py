@@ -62,7 +62,11 @@ def deck_head(title):
 def run(deck, name, folder=None):
     """Run one deck in batch mode; return its log, or raise on any error."""
     folder = Path(folder) if folder else run_dir()
-    (folder / ".spiceinit").write_text(spiceinit_text())
+
+    # Replace .spiceinit whole, so that an ngspice started by a parallel run never reads it half written
+    staged = folder / f".spiceinit.{name}"
+    staged.write_text(spiceinit_text())
+    os.replace(staged, folder / ".spiceinit")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log_path = folder / f"{name}.log"
