@@ -6,6 +6,7 @@ from sickle import bench, rf, spice
 from sickle.raw import read_raw
 
 NOISE = "noise v(out) vsrc lin 9 2.40e9 2.48e9"
+PLOT_NOISE = "noise v(out) vsrc lin 31 2.30e9 2.60e9"
 
 
 def main():
@@ -14,7 +15,8 @@ def main():
 
     # Run .noise at the picked code
     control = [".control"] + bench.op_lines()
-    control += [NOISE, "setplot noise1", "write noise.raw inoise_spectrum onoise_spectrum", ".endc", ".end"]
+    control += [NOISE, "setplot noise1", "write noise.raw inoise_spectrum onoise_spectrum"]
+    control += [PLOT_NOISE, "setplot noise3", "write noise_plot.raw inoise_spectrum", ".endc", ".end"]
     deck = spice.deck_head("noise") + bench.fixture(code, bench.emf_source())
     log = spice.run(deck + "\n".join(control) + "\n", "noise")
     bench.check_op(log)

@@ -9,6 +9,7 @@ PORT_DC_LIMIT_AMPS = 1e-6
 WIDE = "sp dec 25 1e8 1e10"
 NARROW = "sp lin 161 2.0e9 3.6e9"
 GAIN = "ac lin 9 2.40e9 2.48e9"
+PLOT_GAIN = "ac lin 31 2.30e9 2.60e9"
 DEEMBED_FARADS = 1e-9
 REPORTED_CODES = (0, bench.MID_CODE, 7)
 
@@ -64,7 +65,8 @@ def gain_at(code):
     folder = spice.run_dir()
     control = [".control"] + bench.op_lines()
     control += ["let vyx_mv = 1000 * (op_v_y - op_v_x)", "print vyx_mv"]
-    control += [GAIN, "write gain.raw v(out) v(emf)", ".endc", ".end"]
+    control += [GAIN, "write gain.raw v(out) v(emf)", "destroy"]
+    control += [PLOT_GAIN, "write gain_plot.raw v(out) v(emf)", ".endc", ".end"]
     deck = spice.deck_head("sparam gain") + bench.fixture(code, bench.emf_source())
     log = spice.run(deck + "\n".join(control) + "\n", "gain")
     bench.check_op(log)

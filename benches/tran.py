@@ -2,7 +2,9 @@
 
 import math
 
-from sickle import bench, rf, spice
+import numpy as np
+
+from sickle import bench, rf, serial, spice
 from sickle.raw import read_raw
 
 TONE_HZ = 2.44e9
@@ -11,6 +13,10 @@ SETTLE_S = 20e-9
 PERIODS = 25
 STEP_S = 2e-12
 
+# Load the register on a 1 GHz serial clock, because every nanosecond before the tone costs 500 steps of 2 ps
+LOAD = serial.Load(start=0.5e-9)
+TONE_START_S = LOAD.end + 0.4e-9
+
 
 def main():
     report, _ = bench.trim_sweep("tran trim sweep")
@@ -18,18 +24,27 @@ def main():
 
     # Size the EMF for -40 dBm available from 50 ohm
     emf = math.sqrt(8 * bench.SOURCE_OHMS * 1e-3 * 10 ** (TONE_DBM / 10))
-    stop = SETTLE_S + PERIODS / TONE_HZ
-    source = bench.emf_source(ac=0, tran=f"sin(0 {emf:.6g} {TONE_HZ:g})")
 
-    # Run the transient from the operating point
+    # Start the tone once the register holds the code
+    begin = TONE_START_S + SETTLE_S
+    stop = begin + PERIODS / TONE_HZ
+    source = bench.emf_source(ac=0, tran=f"sin(0 {emf:.6g} {TONE_HZ:g} {TONE_START_S:g})")
+    register = serial.register_lines(code, LOAD)
+
+    # Run the transient from the operating point, register in reset
     control = [".control"] + bench.op_lines()
-    control += [f"tran {STEP_S:g} {stop + 0.1e-9:g} 0 {STEP_S:g}", "write tran.raw v(out)", ".endc", ".end"]
-    deck = spice.deck_head("tran") + bench.fixture(code, source)
+    control += [f"tran {STEP_S:g} {stop + 0.1e-9:g} 0 {STEP_S:g}", "write tran.raw v(out) v(b2) v(b1) v(b0)"]
+    control += [".endc", ".end"]
+    deck = spice.deck_head("tran") + bench.fixture(code, source, register)
     log = spice.run(deck + "\n".join(control) + "\n", "tran")
     bench.check_op(log)
     raw = read_raw(spice.run_dir() / "tran.raw")
 
-    out = rf.tone_phasor(raw.scale, raw["v(out)"], TONE_HZ, SETTLE_S, stop)
+    # Check the loaded code where the gain is measured
+    index = int(np.searchsorted(raw.scale, begin))
+    serial.check_bits(code, {bit: float(raw[f"v({bit})"][index]) for bit in serial.BITS}, bench.supply())
+
+    out = rf.tone_phasor(raw.scale, raw["v(out)"], TONE_HZ, begin, stop)
     bench.figure("code", code)
     bench.figure("out_mv", abs(out) * 1e3)
     bench.figure("gain_db", float(rf.voltage_gain_db(out, emf)))

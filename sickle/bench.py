@@ -43,16 +43,21 @@ def bit_levels(code):
     return {bit: vdd * ((code >> index) & 1) for index, bit in ((2, "b2"), (1, "b1"), (0, "b0"))}
 
 
-def fixture(code, source):
-    """The LNA with its supply, reference, code bits, mixer load and the given source lines."""
-    levels = bit_levels(code)
+def fixture(code, source, register=()):
+    """The LNA with its supply, reference, code bits, mixer load and the given source lines.
+
+    Lines of the trim register, where given, drive the code bits in place of the ideal sources.
+    """
     lines = [
         "xdut rfin out iref b2 b1 b0 vdd 0 lna_top",
         "vdd vdd 0 {vdd}",
         f"iref vdd iref {IREF_AMPS:g}",
     ]
-    for bit, level in levels.items():
-        lines += [f"v{bit} n{bit} 0 {level:g}", f"r{bit} n{bit} {bit} 1k"]
+    if register:
+        lines += list(register)
+    else:
+        for bit, level in bit_levels(code).items():
+            lines += [f"v{bit} n{bit} 0 {level:g}", f"r{bit} n{bit} {bit} 1k"]
     lines += [
         "* mixer switch input",
         "cmix out 0 250f",

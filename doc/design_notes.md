@@ -118,3 +118,56 @@ The first circuit fault planted for the servo_stability row typed xcomp2 at 0.54
 ## Layout rules: where the measurement and the kit's deck differ
 
 The specification asks for two rules to be measured on the drawn core by the project's own script (`make rules`). Two differences from the kit's KLayout deck were found while that script was written, and each is kept as a test case in tests/test_layout_rules.py. The wide-line space rules (M1.e to M5.e, M5.f): the deck's check is shielded, so a wide line's own edge can hide a wide neighbour, and the test comments record that the deck passes two 12 um Metal3 squares 0.5 um apart; the script measures with shielding off and fails them. LU.b: the deck flags only N+ shapes that do not touch the tie sized by 20 um, so the far end of a long N+ strip can lie 25 um from a tie and pass; the script samples every part of each N+ area. On the drawn core both measure inside their rules (LU.b 16.80 um, the nearest space beside a wide line 0.40 um on Metal1 and Metal2).
+
+## Model: inductance lost in the fit's rounding
+
+The first input-network fit solved X w = L w^2 - 1/C for each code with unscaled columns. The least-squares cutoff dropped the 1/C columns, which are about 1 against w^2 of about 2e20, and returned negative capacitances. The unknowns are now scaled to the band centre. At typical the fit gives 4.79 nH, and the eight capacitances fit c0 plus one step for each bit within 0.8%.
+
+## Model gain 1.7 dB low
+
+At first the model's Gm was the short-circuit current at `x` divided by the input current through the code's capacitance. Holding `x` at AC ground changes Zin through Cgd, so that input current was not the one of the closed amplifier, and the model gave 12.34 dB against 14.05 dB at typical on the extracted core. Gm is now the short-circuit current divided by the model's own gate voltage for a 1 V EMF. By Norton's theorem at `x` the chain then reproduces the amplifier at 2.44 GHz, so the model row's agreement at the fitted code and frequency follows from the construction. The trim map and the two-tone IIP3 of `make model-curves` are the independent checks of the model.
+
+## Model NF 0.26 dB low
+
+The noise fit took Rf's share through the 0.2 GHz values of the transresistance and the follower gain, which overstates it by the poles' roll-off. The model gave 2.65 dB against 2.91 dB on the transistors at typical. The share is now taken through the simulated transfer from `x` to `out` at 2.44 GHz, and the model gives 2.92 dB against 2.91 dB.
+
+## Model output off its window at cold and fast
+
+The model card passed the corner's V(out) as vout_dc but kept vdd_nom at 1.2 V, so the model scaled the output level by the supply twice. At 1.08 V it read 0.345 V and at 1.32 V 0.750 V, outside the operating-point window, and the model bench stopped. The card now sets vdd_nom to the corner's supply.
+
+## Circuit slip for the model: CC3 could not be drawn small
+
+The first choice of a planted slip that moves a figure of the model was CC3 typed ten times too small. At a tenth of its area (11.5 um sides) CC3's plate no longer reaches the `gf` strap, which lands about 31 um from its anchor, and the floating plate stopped the sparam bench with a singular matrix. CC1 at a tenth cost only 0.8 dB at typical and no row saw it. The planted slip is Rf drawn and netlisted as rsil in place of rppd, which takes the model bench's fitted transresistance from 151 to 7.5 ohm and the gain to -9.75 dB at typical (patched copy, `signoff sim signoff/sickle.toml sparam model --corner typ`).
+
+## Serial clock edges counted twice in co-simulation
+
+The first RTL testbench loaded codes 0, 3, 4, 7, 0, 3, 4, 7 where it asked for 0 to 7. The ADC bridge into d_cosim had thresholds of 0.4 and 0.6 of the supply and passed X between them, and Icarus counts both 0 to X and X to 1 as rising edges, so every sclk edge shifted twice. Both thresholds are now at half the supply.
+
+## d_cosim path lowercased
+
+ngspice lowercases a path in a `.model` card's sim_args, with or without quotes, so a compiled register under a folder with capitals could not be opened. d_cosim reports that, and a port-count mismatch, only as warnings. The logic bench names the compiled register relative to its run folder and treats both warnings as errors.
+
+## Flow core snapped below the power ring's size
+
+With CORE_AREA at 20 20 120 120 um the floorplan snapped the core to the site grid and left 99.84 by 94.5 um, under the 100 um that the power ring needs. The corners now lie on the grid (0.48 um sites, 3.78 um rows), which gives a core of 101.28 by 102.06 um in a 142 by 145 um die.
+
+## Density rules in the flow's DRC
+
+The flow's stock `make drc` reported 15 violations on the register, every one a global density or coverage rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) judged over the whole 142 by 145 um die. Those rules hold for the chip after its fill, not for a block alone. The flow bench runs the platform's maximal deck with its density rules turned off and counts every other rule; the density rules are not judged for the register on its own.
+
+## Code bits still settling when the tone started
+
+In the first tran run with the register, b2 read 0.072 V and b1 1.047 V at slow 0.9 ns after the load strobe, because the flip-flop outputs drive the switch gates of the bank directly. That was inside the bench's 10% check with little margin. The bits are now checked where the gain window starts, 20 ns later, where they sit within 1 mV of the rails at every corner.
+
+## Supply bench slower with the register
+
+The register's transistor-level netlist adds about 150 transistors, and the supply bench went from about 3.5 to 5.0 minutes on the extracted core. The fine and the long transient now run as two ngspice processes side by side, with the settle time taken in Python (sickle/settle.py). The settle time of every node matches the single-run version, and the bench takes 3.8 to 4.3 minutes.
+
+## Standard cells included twice
+
+With `[spice] include` pointing at the kit's standard-cell SPICE, ngspice warned of a redefined subcircuit on every run, because signoff already copies each kit cell that a listed cell instantiates into the run's cell netlist. The include was removed.
+
+## Transient bench near its time-out, and CI over its time
+
+The first whole run with the register in the tran and supply benches (`signoff run signoff/sickle.toml`) took 26 minutes, and the tran bench ran 591 s at typical against the 10 minutes set for it: the register's transistors and the 5.5 ns load before the tone made each corner's 36 ns run at a 2 ps step about a fifth longer, and the machine was loaded with the ip3 bench's two ngspice runs a corner beside it. No bench step was coarsened to make room. The tran bench now has 20 minutes and the ip3 bench 15, both under signoff's own 30, and `make signoff` runs the two configurations side by side, because neither keeps the eight cores busy through its run: the core configuration's DRC, LVS and extraction run on one core, and the sickle run's faults check kept about four busy for its last five minutes.
+
