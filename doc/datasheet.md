@@ -19,6 +19,8 @@ sickle-front is a low-noise amplifier for the 2.40 to 2.48 GHz band, built for t
                                       |
                                       y -- CC3 -- follower (MN3, sink MN4) -- out -- 250 fF || 2 kohm
            |<------------------- drawn core lna_core ------------------->|
+
+ sclk sdata sload rst_n --> lna_trim_reg (6 flip-flops, sg13g2 standard cells) --> b2 b1 b0 --> trim bank
 ```
 
 The core (inverter stage, trim bank, transresistance stage, follower and their coupling capacitors) is one drawn cell. The three inductors and the replica bias lie outside it. The inductors are simulated as a lumped model with a Q of 10 at 2.44 GHz, because the PDK has no inductor model.
@@ -70,7 +72,7 @@ The trim code for a part is the one with the lowest |S11| at 2.44 GHz. The testb
 
 ### Serial timing
 
-The register was run through the kit's stock OpenROAD flow (platform ihp-sg13g2) with the constraints in `flow/constraint.sdc`, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate on each side, in `signoff run signoff/sickle.toml` (the `flow` bench). The constraints describe the waveform below, so the minimums in the table are the ones that the run checked, not the least that the cells need. The slack column is the margin that the slow corner still left on each check; the worst over both corners is 6.998 ns for setup and 0.185 ns for hold (the hold figure is a path inside the register, at the fast corner), with no routing or DRC violation.
+The register was run through the kit's stock OpenROAD flow (platform ihp-sg13g2) with the constraints in `flow/constraint.sdc`, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate on each side, in `signoff run signoff/sickle.toml` (the `flow` bench). The constraints describe the waveform below, so the minimums in the table are the ones that the run checked, not the least that the cells need. The slack column is the margin that the slow corner still left on each check; the worst over both corners is 6.998 ns for setup (rst_n recovery at sload, slow corner) and 0.185 ns for hold (fast corner), with no routing or DRC violation.
 
 | Parameter | Symbol | Min | Max | Unit | Slack at slow (ns) |
 |---|---|---|---|---|---|
