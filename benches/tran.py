@@ -9,7 +9,9 @@ from sickle.raw import read_raw
 
 TONE_HZ = 2.44e9
 TONE_DBM = -40.0
-SETTLE_S = 20e-9
+# Wait 10 ns after the tone starts: against 20 ns, the typical gain on the extracted core moved from 14.0435 to 14.0422 dB
+# (signoff sim signoff/sickle.toml tran --corner typ), and the run took 2.3 in place of 3.5 minutes on a free core
+SETTLE_S = 10e-9
 PERIODS = 25
 STEP_S = 2e-12
 
