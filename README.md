@@ -62,7 +62,7 @@ The machine needs `signoff`, ngspice, KLayout (with its Python module in `$PYTHO
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make` | draws the core and compiles the model, then runs every bench at the typical corner on the extracted core (the whole amplifier, the model, the register's RTL bench and its stock flow) and prints their figures | about 10 minutes |
-| `make test` | runs the pytest suite and the layout-rule measurement, then `signoff run` on both configurations in `signoff/` side by side, then prints the pending list | about 28 minutes |
+| `make test` | runs the pytest suite and the layout-rule measurement, then `signoff run` on both configurations in `signoff/` side by side, then prints the pending list | about 17 minutes (`.ci/run` on a clean clone: 1000 s) |
 
 `signoff` is the project's sign-off tool and is not part of this repository. A run is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run signoff/core.toml` ends in SIGNOFF PASS; `signoff run signoff/sickle.toml` ends in SIGNOFF OPEN, because one planted fault, servo_comp_cap, is a listed miss on the pending list (see Planted faults). Every row of both configurations is met.
 

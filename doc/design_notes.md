@@ -171,4 +171,4 @@ With `[spice] include` pointing at the kit's standard-cell SPICE, ngspice warned
 
 The first whole run with the register in the tran and supply benches (`signoff run signoff/sickle.toml`) took 26 minutes, and the tran bench ran 591 s at typical against the 10 minutes set for it: the register's transistors and the 5.5 ns load before the tone made each corner's 36 ns run at a 2 ps step about a fifth longer, and the machine was loaded with the ip3 bench's two ngspice runs a corner beside it. No bench step was coarsened to make room. The tran bench now has 20 minutes and the ip3 bench 15, both under signoff's own 30, and `make signoff` runs the two configurations side by side, because neither keeps the eight cores busy through its run: the core configuration's DRC, LVS and extraction run on one core, and the sickle run's faults check kept about four busy for its last five minutes.
 
-The first `.ci/run` on a clean clone with both changes passed but took 30 minutes 5 seconds, over its aim of 30. The tran bench waited 20 ns after the tone started before its 25-period window. Against 20 ns, a 10 ns wait moved the typical gain on the extracted core from 14.0435 to 14.0422 dB and cut the run on a free core from 3.5 to 2.3 minutes (`signoff sim signoff/sickle.toml tran --corner typ`); a 4 ps step in place of 2 ps would have cut it to 1.8 minutes but moved the gain by 0.012 dB, a step error, and was not taken. The bench now waits 10 ns.
+The first `.ci/run` on a clean clone with both changes passed but took 30 minutes 5 seconds, over its aim of 30. The tran bench waited 20 ns after the tone started before its 25-period window. Against 20 ns, a 10 ns wait moved the typical gain on the extracted core from 14.0435 to 14.0422 dB and cut the run on a free core from 3.5 to 2.3 minutes (`signoff sim signoff/sickle.toml tran --corner typ`); a 4 ps step in place of 2 ps would have cut it to 1.8 minutes but moved the gain by 0.012 dB, a step error, and was not taken. The bench now waits 10 ns. The next `.ci/run` on a clean clone passed in 1000 s (16 minutes 40 seconds): the spec check took 663 s against 1200 s and the faults check 288 s against 540 s. The faults check runs no tran bench, so part of that drop is the machine's other load during the two runs, which the runs do not control; the tran figures at all four corners round to the same 14.04, 13.78, 14.65 and 13.99 dB.
