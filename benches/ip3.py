@@ -1,7 +1,6 @@
 # Two-tone IIP3 bench
 
 import concurrent.futures
-import math
 
 from sickle import bench, rf, spice
 from sickle.raw import read_raw
@@ -16,7 +15,7 @@ SLOPE_RANGE = (2.5, 3.5)
 
 
 def two_tones(level_dbm):
-    emf = math.sqrt(8 * bench.SOURCE_OHMS * 1e-3 * 10 ** (level_dbm / 10))
+    emf = bench.tone_emf(level_dbm)
     low, high = TONES_HZ
     return [
         "* 50 ohm source, two tones",

@@ -62,10 +62,6 @@ def probe_fixture(code, source):
     return PROBE + text.replace(TOP_LINE, "xdut rfin out iref b2 b1 b0 xp vdd 0 lna_probe")
 
 
-def tone_emf(level_dbm):
-    return math.sqrt(8 * bench.SOURCE_OHMS * 1e-3 * 10 ** (level_dbm / 10))
-
-
 def at_centre(raw, name):
     index = int(np.argmin(np.abs(raw.scale - bench.CENTRE_HZ)))
     if abs(raw.scale[index] - bench.CENTRE_HZ) > 1.0:
@@ -136,7 +132,7 @@ def blocks(code):
 def one_tone(code, level_dbm, name, model_lines=None):
     """Output phasor at 2.44 GHz of a tone at the level, on the transistors or on the model."""
     stop = SETTLE_S + PERIODS / bench.CENTRE_HZ
-    source = bench.emf_source(ac=0, tran=f"sin(0 {tone_emf(level_dbm):.6g} {bench.CENTRE_HZ:g})")
+    source = bench.emf_source(ac=0, tran=f"sin(0 {bench.tone_emf(level_dbm):.6g} {bench.CENTRE_HZ:g})")
     control = [".control"]
     if model_lines is None:
         control += bench.op_lines()
@@ -233,12 +229,12 @@ def main():
     params["vout_dc"] = float(spice.values(spice.run_dir().joinpath("top.log").read_text(), ["op_v_out"])["op_v_out"])
 
     # Fit the third-order term from the tone's compression
-    tone_gains = [float(rf.voltage_gain_db(phasor, tone_emf(level))) for phasor, level in zip(phasors, TONE_LEVELS_DBM)]
+    tone_gains = [float(rf.voltage_gain_db(phasor, bench.tone_emf(level))) for phasor, level in zip(phasors, TONE_LEVELS_DBM)]
     bench.figure("tone_gain_small_db", tone_gains[0])
     bench.figure("tone_gain_large_db", tone_gains[1])
     compression = tone_gains[0] - tone_gains[1]
     bench.figure("compression_db", compression)
-    amplitude = abs(gate) * tone_emf(TONE_LEVELS_DBM[1])
+    amplitude = abs(gate) * bench.tone_emf(TONE_LEVELS_DBM[1])
     params["vip3"] = model_fit.gate_amplitude_at_iip3(compression, amplitude)
 
     # Fit the input noise from the noise at x, with the model's own gain

@@ -1,7 +1,5 @@
 # Transient gain bench
 
-import math
-
 import numpy as np
 
 from sickle import bench, rf, serial, spice
@@ -25,7 +23,7 @@ def main():
     code = report["code"]
 
     # Size the EMF for -40 dBm available from 50 ohm
-    emf = math.sqrt(8 * bench.SOURCE_OHMS * 1e-3 * 10 ** (TONE_DBM / 10))
+    emf = bench.tone_emf(TONE_DBM)
 
     # Start the tone once the register holds the code
     begin = TONE_START_S + SETTLE_S

@@ -27,7 +27,6 @@ DOC = ROOT / "doc" / "model_curves.md"
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ("typ", "slow", "cold", "fast")
 COMPRESSION_DBM = np.arange(-40.0, 2.0, 2.0)
-ZIN_SWEEP = "sp lin 49 2.0e9 3.2e9"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$", re.MULTILINE)
 NETLISTS = re.compile(r"Not a sign-off\. (.*); runs in ")
 
@@ -107,7 +106,7 @@ def model_trim(params):
     control = [".control", f"pre_osdi {model.OSDI}", "op"]
     for code in bench.CODES:
         control += bench.alter_code(code)
-        control += [ZIN_SWEEP, f"write model_zin_{code}.raw S_1_1", "destroy"]
+        control += [model.ZIN_SWEEP, f"write model_zin_{code}.raw S_1_1", "destroy"]
     control += [".endc", ".end"]
     deck = model.model_head("model trim map") + model.model_fixture(bench.MID_CODE, bench.sp_ports(),
                                                                       model.model_card(params))
@@ -128,19 +127,17 @@ def trim_map(folder, params):
 # Compression and two tones on the model
 
 def model_two_tone(code, params):
-    card = model.model_card(params)
+    """The model's IIP3 at the ip3 bench's lower level, the level of that bench's iip3_dbm figure."""
+    level = ip3.LEVELS_DBM[0]
     stop = ip3.SETTLE_S + ip3.WINDOW_S
-    powers = []
-    for index, level in enumerate(ip3.LEVELS_DBM):
-        control = [".control", f"pre_osdi {model.OSDI}", "op",
-                   f"tran {ip3.STEP_S:g} {stop + 0.1e-9:g} 0 {ip3.STEP_S:g}", f"write model_ip3_{index}.raw v(out)",
-                   ".endc", ".end"]
-        deck = model.model_head(f"model two tones at {level:g} dBm") + model.model_fixture(code, ip3.two_tones(level), card)
-        spice.run(deck + "\n".join(control) + "\n", f"model_ip3_{index}")
-        raw = read_raw(spice.run_dir() / f"model_ip3_{index}.raw")
-        powers.append(rf.two_tone_powers(raw.scale, raw["v(out)"], *ip3.TONES_HZ, ip3.SETTLE_S, stop))
-    iip3 = [level + (p["fundamental_dbm"] - p["im3_dbm"]) / 2 for level, p in zip(ip3.LEVELS_DBM, powers)]
-    return iip3[0]
+    control = [".control", f"pre_osdi {model.OSDI}", "op",
+               f"tran {ip3.STEP_S:g} {stop + 0.1e-9:g} 0 {ip3.STEP_S:g}", "write model_ip3_0.raw v(out)",
+               ".endc", ".end"]
+    card = model.model_card(params)
+    deck = model.model_head(f"model two tones at {level:g} dBm") + model.model_fixture(code, ip3.two_tones(level), card)
+    spice.run(deck + "\n".join(control) + "\n", "model_ip3_0")
+    raw = read_raw(spice.run_dir() / "model_ip3_0.raw")
+    return rf.iip3_dbm(raw.scale, raw["v(out)"], *ip3.TONES_HZ, level, ip3.SETTLE_S, stop)
 
 
 def compression(code, params):
@@ -148,7 +145,7 @@ def compression(code, params):
     gains = []
     for index, level in enumerate(COMPRESSION_DBM):
         phasor = model.one_tone(code, level, f"model_tone_{index}", card)
-        gains.append(float(rf.voltage_gain_db(phasor, model.tone_emf(level))))
+        gains.append(float(rf.voltage_gain_db(phasor, bench.tone_emf(level))))
     return np.array(gains), model_fit.p1db_dbm(COMPRESSION_DBM, gains)
 
 

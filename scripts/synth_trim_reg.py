@@ -5,18 +5,24 @@ import argparse
 import json
 import os
 import re
-import subprocess
+import shutil
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sickle import external  # noqa: E402
+
 RTL = ROOT / "rtl" / "lna_trim_reg.sv"
 NETLIST = ROOT / "ip" / "lna_trim_reg.sp"
+# Yosys's script, log and JSON netlist stay here for a look after a failure
+WORK = ROOT / "build" / "trim-netlist"
 TOP = "lna_trim_reg"
 PORTS = ["sclk", "sdata", "sload", "rst_n", "b2", "b1", "b0"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 COMMAND = "python3 scripts/synth_trim_reg.py"
+YOSYS_SECONDS = 120
 
 
 class SynthError(RuntimeError):
@@ -52,11 +58,9 @@ def synthesise(liberty, folder):
     script_path.write_text(script)
     print(f"yosys: mapping {RTL.relative_to(ROOT)} onto {liberty.name}", flush=True)
     try:
-        result = subprocess.run(["yosys", "-q", "-s", str(script_path)], capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SynthError("yosys is not on PATH") from None
-    if result.returncode != 0:
-        raise SynthError("yosys failed:\n" + result.stdout + result.stderr)
+        external.run(["yosys", "-q", "-s", str(script_path)], folder, folder / "yosys.log", YOSYS_SECONDS)
+    except external.ToolError as error:
+        raise SynthError(str(error)) from None
     return json.loads(json_path.read_text())
 
 
@@ -136,8 +140,9 @@ def main():
     try:
         liberty = kit_file("lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
         ports = cell_ports(kit_file("spice", "sg13g2_stdcell.spice"))
-        with tempfile.TemporaryDirectory() as folder:
-            design = synthesise(liberty, Path(folder))
+        shutil.rmtree(WORK, ignore_errors=True)
+        WORK.mkdir(parents=True)
+        design = synthesise(liberty, WORK)
         text = write_netlist(design, ports)
     except (SynthError, OSError, KeyError, ValueError) as error:
         print(f"synth_trim_reg failed: {error}", file=sys.stderr)

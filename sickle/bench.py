@@ -1,5 +1,6 @@
 # Testbench fixture, operating-point check and trim sweep
 
+import math
 import sys
 
 import numpy as np
@@ -118,6 +119,11 @@ def sp_ports():
         "vp2 p2 0 dc 0 ac 0 portnum 2 z0 50",
         "cb2 p2 out 1n",
     ]
+
+
+def tone_emf(level_dbm):
+    """Peak EMF of a tone that makes level_dbm available from the 50 ohm source."""
+    return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (level_dbm / 10))
 
 
 def emf_source(ac=1, tran=""):
