@@ -7,10 +7,12 @@ Transresistance loop gain
 vsup vdd 0 {vdd}
 
 * the LNA with its transresistance loop open between x and fb
-xdut rfin out iref b2 b1 b0 x fb xn1 xn1 xp1 xp1 xp2 xp2 vdd 0 lna_open
+xdut rfin out iref en b2 b1 b0 x fb xn1 xn1 xp1 xp1 xp2 xp2 vdd 0 lna_open
 
 * reference and mid code
 iref vdd iref 100u
+ven nen 0 {vdd}
+ren nen en 1k
 vb2 nb2 0 {vdd}
 rb2 nb2 b2 1k
 vb1 nb1 0 0

@@ -10,7 +10,7 @@ from sickle import bench, model_fit, rf, spice
 from sickle.raw import read_raw
 
 OSDI = spice.ROOT / "build" / "model" / "sickle_lna.osdi"
-TOP_LINE = "xdut rfin out iref b2 b1 b0 vdd 0 lna_top"
+TOP_LINE = "xdut rfin out iref en b2 b1 b0 vdd 0 lna_top"
 ZIN_SWEEP = "sp lin 49 2.0e9 3.2e9"
 BLOCK_AC = "ac lin 3 0.2e9 2.44e9"
 BAND_AC = "ac lin 9 2.40e9 2.48e9"
@@ -48,8 +48,8 @@ PRINTED = {
 
 PROBE = """
 * lna_top with x brought out through a 0 V source, so that the bench can hold x or feed it
-.subckt lna_probe rfin out iref b2 b1 b0 xp vdd vss
-xamp rfin out iref b2 b1 b0 x x xn1 xn1 xp1 xp1 xp2 xp2 vdd vss lna_open
+.subckt lna_probe rfin out iref en b2 b1 b0 xp vdd vss
+xamp rfin out iref en b2 b1 b0 x x xn1 xn1 xp1 xp1 xp2 xp2 vdd vss lna_open
 vx x xp 0
 .ends lna_probe
 """
@@ -59,7 +59,7 @@ def probe_fixture(code, source):
     text = bench.fixture(code, source)
     if TOP_LINE not in text:
         raise spice.SpiceError("the fixture no longer instantiates lna_top as the bench expects")
-    return PROBE + text.replace(TOP_LINE, "xdut rfin out iref b2 b1 b0 xp vdd 0 lna_probe")
+    return PROBE + text.replace(TOP_LINE, "xdut rfin out iref en b2 b1 b0 xp vdd 0 lna_probe")
 
 
 def at_centre(raw, name):

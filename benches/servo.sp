@@ -7,10 +7,12 @@ Replica bias servo loop gains
 vsup vdd 0 {vdd}
 
 * the LNA with the transresistance loop closed and each servo loop open at its sense input
-xdut rfin out iref b2 b1 b0 x x drain1 sense1 drain2 sense2 drain3 sense3 vdd 0 lna_open
+xdut rfin out iref en b2 b1 b0 x x drain1 sense1 drain2 sense2 drain3 sense3 vdd 0 lna_open
 
 * reference and mid code
 iref vdd iref 100u
+ven nen 0 {vdd}
+ren nen en 1k
 vb2 nb2 0 {vdd}
 rb2 nb2 b2 1k
 vb1 nb1 0 0

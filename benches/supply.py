@@ -25,10 +25,12 @@ SETTLE_NODES = [
 
 def circuit(code):
     lines = [
-        "xdut rfin out iref b2 b1 b0 vdd 0 lna_top",
+        "xdut rfin out iref en b2 b1 b0 vdd 0 lna_top",
         "* supply and reference ramp; DC values serve the .op check",
         f"vdd vdd 0 dc {{vdd}} pwl(0 0 {RAMP_S:g} {{vdd}})",
         f"iref vdd iref dc {bench.IREF_AMPS:g} pwl(0 0 {RAMP_S:g} {bench.IREF_AMPS:g})",
+        f"ven nen 0 dc {{vdd}} pwl(0 0 {RAMP_S:g} {{vdd}})",
+        "ren nen en 1k",
     ]
     lines += serial.register_lines(code, LOAD)
     lines += [

@@ -12,7 +12,7 @@ xl2 out mirror vdd vdd sg13_lv_pmos w=6u l=2u ng=1
 
 * Each servo loop is open between a replica drain (xn1, xp1, xp2) and its servo input
 * (sense1 to sense3), and lna_top joins each pair.
-.subckt lna_bias iref g gp gt gf vbs xn1 sense1 xp1 sense2 xp2 sense3 vdd vss
+.subckt lna_bias iref en g gp gt gf vbs xn1 sense1 xp1 sense2 xp2 sense3 vdd vss
 * reference: 100 uA from iref through a cascode diode into the mirror diode
 * cascode diode: wide, so iref sits at 0.72 to 0.89 V
 xmrc iref iref nref vss sg13_lv_nmos w=96u l=0.5u ng=12

@@ -2,9 +2,9 @@
 
 * transresistance loop open between x and fb, and each servo loop of the bias between its
 * replica drain and its servo input, for the loop and servo benches
-.subckt lna_open rfin out iref b2 b1 b0 x fb xn1 sense1 xp1 sense2 xp2 sense3 vdd vss
+.subckt lna_open rfin out iref en b2 b1 b0 x fb xn1 sense1 xp1 sense2 xp2 sense3 vdd vss
 xcore rf g sn sp x fb out b2 b1 b0 gp gt gf vbs vdd vss lna_core
-xbias iref g gp gt gf vbs xn1 sense1 xp1 sense2 xp2 sense3 vdd vss lna_bias
+xbias iref en g gp gt gf vbs xn1 sense1 xp1 sense2 xp2 sense3 vdd vss lna_bias
 
 * gate inductor: Im(Zin) = 0 near 2.44 GHz at mid code on the extracted core
 xlg rfin rf inductor_q10 l=6.0n
@@ -14,6 +14,6 @@ xlsp vdd sp inductor_q10 l=3.46n
 .ends lna_open
 
 * loops closed: fb joined to x outside the drawn core, each servo input to its replica drain
-.subckt lna_top rfin out iref b2 b1 b0 vdd vss
-xamp rfin out iref b2 b1 b0 x x xn1 xn1 xp1 xp1 xp2 xp2 vdd vss lna_open
+.subckt lna_top rfin out iref en b2 b1 b0 vdd vss
+xamp rfin out iref en b2 b1 b0 x x xn1 xn1 xp1 xp1 xp2 xp2 vdd vss lna_open
 .ends lna_top

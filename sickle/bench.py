@@ -50,9 +50,11 @@ def fixture(code, source, register=()):
     Lines of the trim register, where given, drive the code bits in place of the ideal sources.
     """
     lines = [
-        "xdut rfin out iref b2 b1 b0 vdd 0 lna_top",
+        "xdut rfin out iref en b2 b1 b0 vdd 0 lna_top",
         "vdd vdd 0 {vdd}",
         f"iref vdd iref {IREF_AMPS:g}",
+        "ven nen 0 {vdd}",
+        "ren nen en 1k",
     ]
     if register:
         lines += list(register)
