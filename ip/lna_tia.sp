@@ -17,8 +17,8 @@ xcc2a x gt cap_cmim w=67.18u l=67.18u
 xcc2b x gt cap_cmim w=67.18u l=67.18u
 
 * feedback resistor
-* 210 ohm at typical (193 ohm with fast passives), so ss transistors with bcs passives keep 13 dB
+* 241 ohm at typical (221 ohm with fast passives hot), so ff transistors at 1.08 V and 85 C keep 13 dB extracted
 * The loop keeps its phase margin with the follower and load, so no Cf is placed across it.
-xrf y fb vss rppd w=2.2u l=1.52u b=0
+xrf y fb vss rppd w=2.2u l=1.78u b=0
 
 .ends lna_tia

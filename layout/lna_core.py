@@ -13,7 +13,7 @@ MOS = {  # PCell, total width, fingers
 }
 LENGTH = 0.13
 MIM = {"cb": 57.7, "cc1": 42.3, "cc2": 67.18, "cc3": 36.5, "unit": 6.26}  # square sides; CC2 is two units
-RES = {"rf": ("rppd", 2.2, 1.52), "discharge": ("rhigh", 0.5, 15)}  # PCell, w, l
+RES = {"rf": ("rppd", 2.2, 1.78), "discharge": ("rhigh", 0.5, 15)}  # PCell, w, l
 BANK = ["dummy", "n2a", "n1a", "n2b", "n0", "n2c", "n1b", "n2d", "dummy"]  # common centroid for each bit
 
 # Band heights: gate-side gap, drain gap, middle comb, source plate
