@@ -6,7 +6,7 @@ PYTHON := $(CURDIR)/.venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := sparam noise tran ip3 supply loop servo model logic flow
 
-.PHONY: all typ sizing tables plots layout model model-curves logic flow trim-netlist rules crossings test pytest signoff pending clean
+.PHONY: all typ sizing tables plots views layout model model-curves logic flow trim-netlist rules crossings test pytest signoff pending clean
 
 # Main job: the whole amplifier at the typical corner
 all: typ
@@ -30,6 +30,10 @@ plots: $(VENV) layout model
 	signoff sim signoff/sickle.toml sparam --corner typ,slow,cold,fast --samples 0 --out $(PLOT_RUNS)/sparam
 	signoff sim signoff/sickle.toml noise --corner typ,slow,cold,fast --samples 0 --out $(PLOT_RUNS)/noise
 	$(PYTHON) -m sickle.plots $(PLOT_RUNS)
+
+# Touchstone files of the extracted amplifier per corner and trim code, in build/views/
+views: $(VENV) layout model
+	$(PYTHON) scripts/views.py
 
 # Drawn core: GDS and its picture under build/ and doc/plots/
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from sickle import bench, rf, spice
+from sickle import bench, nodeset, rf, spice
 from sickle.raw import read_raw
 
 NOISE = "noise v(out) vsrc lin 9 2.40e9 2.48e9"
@@ -10,14 +10,15 @@ PLOT_NOISE = "noise v(out) vsrc lin 31 2.30e9 2.60e9"
 
 
 def main():
-    report, _ = bench.trim_sweep("noise trim sweep")
+    nodesets = nodeset.operating_point("noise op", bench.fixture(bench.MID_CODE, bench.sp_ports()))
+    report, _ = nodeset.trim_sweep("noise trim sweep", nodesets)
     code = report["code"]
 
     # Run .noise at the picked code
     control = [".control"] + bench.op_lines()
     control += [NOISE, "setplot noise1", "write noise.raw inoise_spectrum onoise_spectrum"]
     control += [PLOT_NOISE, "setplot noise3", "write noise_plot.raw inoise_spectrum", ".endc", ".end"]
-    deck = spice.deck_head("noise") + bench.fixture(code, bench.emf_source())
+    deck = spice.deck_head("noise") + bench.fixture(code, bench.emf_source() + nodesets)
     log = spice.run(deck + "\n".join(control) + "\n", "noise")
     bench.check_op(log)
     raw = read_raw(spice.run_dir() / "noise.raw")

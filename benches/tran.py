@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from sickle import bench, rf, serial, spice
+from sickle import bench, nodeset, rf, serial, spice
 from sickle.raw import read_raw
 
 TONE_HZ = 2.44e9
@@ -10,16 +10,19 @@ TONE_DBM = -40.0
 # Wait 10 ns after the tone starts: against 20 ns, the typical gain on the extracted core moved from 14.0435 to 14.0422 dB
 # (signoff sim signoff/sickle.toml tran --corner typ), and the run took 2.3 in place of 3.5 minutes on a free core
 SETTLE_S = 10e-9
-PERIODS = 25
-STEP_S = 2e-12
+# Fit 12 periods at a 4 ps step: against 25 periods at 2 ps, the same typical run gave 14.0282 in place of 14.0422 dB
+# in about 40% of the time
+PERIODS = 12
+STEP_S = 4e-12
 
-# Load the register on a 1 GHz serial clock, because every nanosecond before the tone costs 500 steps of 2 ps
+# Load the register on a 1 GHz serial clock, because every nanosecond before the tone costs 250 steps of 4 ps
 LOAD = serial.Load(start=0.5e-9)
 TONE_START_S = LOAD.end + 0.4e-9
 
 
 def main():
-    report, _ = bench.trim_sweep("tran trim sweep")
+    nodesets = nodeset.operating_point("tran op", bench.fixture(bench.MID_CODE, bench.sp_ports()))
+    report, _ = nodeset.trim_sweep("tran trim sweep", nodesets)
     code = report["code"]
 
     # Size the EMF for -40 dBm available from 50 ohm
@@ -35,7 +38,7 @@ def main():
     control = [".control"] + bench.op_lines()
     control += [f"tran {STEP_S:g} {stop + 0.1e-9:g} 0 {STEP_S:g}", "write tran.raw v(out) v(b2) v(b1) v(b0)"]
     control += [".endc", ".end"]
-    deck = spice.deck_head("tran") + bench.fixture(code, source, register)
+    deck = spice.deck_head("tran") + bench.fixture(code, source + nodesets, register)
     log = spice.run(deck + "\n".join(control) + "\n", "tran")
     bench.check_op(log)
     raw = read_raw(spice.run_dir() / "tran.raw")

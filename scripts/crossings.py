@@ -1,5 +1,6 @@
 # Corner crossings outside CI
 
+import argparse
 import concurrent.futures
 import re
 import shlex
@@ -12,14 +13,16 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/sickle.toml"
 OUT = Path("build/crossings")
 DOC = ROOT / "doc" / "crossings.md"
-BENCHES = ["sparam", "noise", "loop", "supply", "servo"]
+BENCHES = ["sparam", "noise", "ip3", "loop", "supply", "servo"]
+SHORT_BENCHES = ["sparam", "noise", "loop", "supply", "servo"]
 PARALLEL = 3
 
-# Crossing name, corner, extra settings
+# Crossing name, corner, extra settings, benches run there
 CROSSINGS = [
-    ("fast_hot_low", "fast", {"vdd": 1.08, "temp": 85}),
-    ("slow_fastpass", "slow_fastpass", {}),
-    ("fast_slowpass", "fast_slowpass", {}),
+    ("fast_hot_high", "fast", {"temp": 85}, BENCHES),
+    ("typ_hot_high", "typ_hot_high", {}, BENCHES),
+    ("slow_fastpass", "slow_fastpass", {}, SHORT_BENCHES),
+    ("fast_slowpass", "fast_slowpass", {}, SHORT_BENCHES),
 ]
 CORE_CELLS = ["lna_core", "lna_inverter", "lna_trim_bank", "lna_tia", "lna_follower"]
 
@@ -49,17 +52,18 @@ def read_config():
 
 
 def describe(crossing, corner):
-    name, corner_name, settings = crossing
+    name, corner_name, settings, benches = crossing
     values = {**corner, **settings}
     passives = [values.get(key, "typ") for key in ("res", "cap", "hbt")]
     if len(set(passives)) == 1:
         passives = passives[:1]
     options = shlex.join(command("BENCH", crossing)[4:-4])
-    return (f"`{options}`", values["process"], f"{values['vdd']:g} V", f"{values['temp']:g} C", ", ".join(passives))
+    return (f"`{options}`", values["process"], f"{values['vdd']:g} V", f"{values['temp']:g} C", ", ".join(passives),
+            ", ".join(benches))
 
 
 def command(bench, crossing):
-    name, corner, settings = crossing
+    name, corner, settings, _ = crossing
     words = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     for key, value in settings.items():
         words += ["--at", f"{key}={value:g}"]
@@ -126,34 +130,37 @@ def cell(text):
     return text.replace("|", "\\|")
 
 
-def write_doc(records, corner_table, stretch, typical):
-    names = [name for name, _, _ in CROSSINGS]
+def write_doc(records, crossings, corner_table, stretch, typical, doc):
+    names = [name for name, _, _, _ in crossings]
     by_key = {(record["bench"], record["crossing"]): record for record in records}
+    benches = [bench for bench in BENCHES if any((bench, name) in by_key for name in names)]
     lines = [
         "# Corner crossings",
         "",
         "The sign-off corners in signoff/sickle.toml move the transistors, the supply, the temperature and the "
         "passives together. The crossings are the combinations that the specification's ranges also allow but "
-        "that CI does not run. They are the fast transistors hot at low supply, and the passives at the opposite "
-        "extreme to the transistors. Slow and cold is the CI corner `cold` already. Each block's shortest bench "
-        "runs once at each crossing, outside CI, before the corners count as closed.",
+        "that CI does not run. They are the fast and typical transistors hot at the high supply, where `out` "
+        "sits highest, and the passives at the opposite extreme to the transistors. The fast transistors hot at "
+        "the low supply are the sign-off corner `hot`, and slow and cold is the sign-off corner `cold`, so CI "
+        "runs both. The high-supply crossings take the fast passives (bcs), which gave the least gain and the "
+        "highest noise figure at the `hot` corner. The benches named for each crossing run there once, outside "
+        "CI, before the corners count as closed, and the tables below hold only what those runs printed.",
         "",
-        "| Crossing | Options | Process | Supply | Temperature | Passives |",
-        "|---|---|---|---|---|---|",
+        "| Crossing | Options | Process | Supply | Temperature | Passives | Benches |",
+        "|---|---|---|---|---|---|---|",
     ]
     lines += [f"| {name} | {' | '.join(corner_table[name])} |" for name in names]
     lines += [
         "",
         "## Running the crossings",
         "",
-        "`make crossings` runs scripts/crossings.py. It runs the benches "
-        f"{', '.join(BENCHES[:-1])} and {BENCHES[-1]} at each crossing, three at a time, as "
+        "`make crossings` runs scripts/crossings.py. It runs each crossing's benches, three runs at a time, as "
         f"`signoff sim {CONFIG} BENCH OPTIONS --samples 0 --out {OUT}/BENCH_CROSSING`. "
         "It then rewrites this file from what the runs printed, and exits non-zero if any run failed or any row "
         "other than a stretch goal was not met. A failed run prints no figures, and its error stands in the "
-        "table of runs. The corners slow_fastpass and fast_slowpass are defined in crossings/sickle.toml, "
-        "outside signoff/, so that CI leaves them out. A bench that is missing from the configuration is "
-        "recorded as a failed run.",
+        "table of runs. The corners typ_hot_high, slow_fastpass and fast_slowpass are defined in "
+        "crossings/sickle.toml, outside signoff/, so that CI leaves them out. A bench that is missing from the "
+        "configuration is recorded as a failed run.",
         "",
         "## Results",
         "",
@@ -164,9 +171,11 @@ def write_doc(records, corner_table, stretch, typical):
         "| Bench | Crossing | Command | Result |",
         "|---|---|---|---|",
     ]
-    for bench in BENCHES:
+    for bench in benches:
         for name in names:
-            record = by_key[(bench, name)]
+            record = by_key.get((bench, name))
+            if record is None:
+                continue
             missed = [row["name"] for row in record["rows"]
                       if row["status"].startswith("missed") and row["name"] not in stretch | typical]
             if record["error"]:
@@ -183,57 +192,96 @@ def write_doc(records, corner_table, stretch, typical):
         "",
         "A row marked (typical only) is one that the specification states at the typical corner alone, such as "
         "the supply power at 1.2 V and 27 C. signoff sim prints it at a crossing against the same limit, but the "
-        "specification does not judge it there, so a miss of such a row counts as no failure of the crossing.",
+        "specification does not judge it there, so a miss of such a row counts as no failure of the crossing. "
+        "A cell reads \"not run\" where the row's bench does not run at that crossing.",
         "",
         f"| Row | Limit | {' | '.join(names)} |",
         "|---|---|" + "---|" * len(names),
     ]
-    for bench in BENCHES:
+    for bench in benches:
         rows = {}
-        for name in names:
+        ran = [name for name in names if (bench, name) in by_key]
+        for name in ran:
             for row in by_key[(bench, name)]["rows"]:
                 rows.setdefault(row["name"], {"limit": row["limit"]})
                 rows[row["name"]]["limit"] = rows[row["name"]]["limit"] or row["limit"]
                 status = row["status"].removesuffix(" on the schematic")
                 rows[row["name"]][name] = f"{row['value']}, {status}" if row["value"] else status
         for row_name, entry in rows.items():
-            values = " | ".join(cell(entry.get(name, "")) for name in names)
+            values = " | ".join(cell(entry.get(name, "")) if name in ran else "not run" for name in names)
             label = f"{row_name} (stretch)" if row_name in stretch else row_name
             label = f"{label} (typical only)" if row_name in typical else label
             lines.append(f"| {label} | {entry['limit']} | {values} |")
 
     lines += ["", "### Figures", "", f"| Figure | {' | '.join(names)} |", "|---|" + "---|" * len(names)]
-    for bench in BENCHES:
+    for bench in benches:
         figures = {}
-        for name in names:
+        ran = [name for name in names if (bench, name) in by_key]
+        for name in ran:
             for figure, value in by_key[(bench, name)]["figures"].items():
                 figures.setdefault(figure, {})[name] = value
         for figure, values in figures.items():
-            lines.append(f"| {bench}.{figure} | {' | '.join(values.get(name, '') for name in names)} |")
+            cells = [values.get(name, "") if name in ran else "not run" for name in names]
+            lines.append(f"| {bench}.{figure} | {' | '.join(cells)} |")
     lines.append("")
-    DOC.write_text("\n".join(lines))
+    doc.parent.mkdir(parents=True, exist_ok=True)
+    doc.write_text("\n".join(lines))
 
 
-def main():
+def names(text):
+    return [item for item in (text or "").split(",") if item]
+
+
+def select(crossings, crossing_names, bench_names):
+    """The crossings and benches asked for on the command line; an unknown name is an error."""
+    known = {name for name, _, _, _ in crossings}
+    unknown = sorted(set(crossing_names or ()) - known) + sorted(set(bench_names or ()) - set(BENCHES))
+    if unknown:
+        raise ValueError(f"unknown crossing or bench: {', '.join(unknown)}")
+    chosen = []
+    for name, corner, settings, benches in crossings:
+        if crossing_names and name not in crossing_names:
+            continue
+        benches = [bench for bench in benches if not bench_names or bench in bench_names]
+        if benches:
+            chosen.append((name, corner, settings, benches))
+    if not chosen:
+        raise ValueError("no crossing runs any of the benches asked for")
+    return chosen
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the corner crossings and rewrite their table.")
+    parser.add_argument("--crossing", help="only these crossings, with commas between them")
+    parser.add_argument("--bench", help="only these benches, with commas between them")
+    parser.add_argument("--doc", type=Path, default=DOC, help="table to write (default doc/crossings.md)")
+    args = parser.parse_args(argv)
+    try:
+        crossings = select(CROSSINGS, names(args.crossing), names(args.bench))
+    except ValueError as error:
+        say(f"ERROR: {error}")
+        return 2
+    doc = args.doc if args.doc.is_absolute() else ROOT / args.doc
+
     known, stretch, typical = read_config()
     corner_table = {}
-    for name, corner, settings in CROSSINGS:
-        if corner not in known:
-            say(f"ERROR: {CONFIG} has no corner {corner}")
+    for crossing in crossings:
+        if crossing[1] not in known:
+            say(f"ERROR: {CONFIG} has no corner {crossing[1]}")
             return 2
-        corner_table[name] = describe((name, corner, settings), known[corner])
+        corner_table[crossing[0]] = describe(crossing, known[crossing[1]])
 
-    jobs = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
+    jobs = [(bench, crossing) for bench in BENCHES for crossing in crossings if bench in crossing[3]]
     say(f"{len(jobs)} runs, {PARALLEL} at a time, under {OUT}/")
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         records = list(pool.map(lambda job: run(*job), jobs))
 
-    write_doc(records, corner_table, stretch, typical)
+    write_doc(records, crossings, corner_table, stretch, typical, doc)
     failed = [f"{record['bench']} at {record['crossing']}" for record in records if record["error"]]
     missed = [f"{record['bench']}.{row['name']} at {record['crossing']}" for record in records
               for row in record["rows"]
               if row["status"].startswith(("missed", "not measured")) and row["name"] not in stretch | typical]
-    say(f"wrote {DOC.relative_to(ROOT)}")
+    say(f"wrote {doc.relative_to(ROOT) if doc.is_relative_to(ROOT) else doc}")
     for text in failed:
         say(f"failed: {text}")
     for text in missed:

@@ -62,6 +62,7 @@ MODELS = gmid.MODELS
 MAGIC_EXTRACT = gmid.KIT / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
 OUTPUT = gmid.ROOT / "build" / "sizing.json"
 CELLS = gmid.ROOT / "ip"
+TOP = CELLS / "lna_top.sp"
 
 
 class SizingError(RuntimeError):
@@ -96,6 +97,18 @@ def cmim_constants(cap_corner="typ"):
         "plate_area": float(plate_area.group(1)) * 1e-18,  # Metal5 to substrate, F/um2
         "plate_edge": float(plate_edge.group(1)) * 1e-18,  # F/um
     }
+
+
+def drawn_lg(path=TOP):
+    """Lg of the amplifier as built, from the xlg instance in lna_open."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path} is missing")
+    found = re.findall(r"^\s*xlg\s+\S+\s+\S+\s+inductor_q10\s+l\s*=\s*([0-9.]+)\s*n\s*$",
+                       path.read_text(), re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise SizingError(f"{path} holds {len(found)} xlg lines of the form 'xlg a b inductor_q10 l=...n'")
+    return float(found[0]) * 1e-9
 
 
 def cmim_value(side_um, kit):
@@ -199,7 +212,7 @@ def transresistance(process, temp, cap_corner, vdd, c_stage1):
     lines += [
         "xtia x x y gate2 vdd 0 lna_tia",
         "xfol y out gf vbs vdd 0 lna_follower",
-        "xbias iref g gp gate2 gf vbs xn1 xn1 xp1 xp1 xp2 xp2 vdd 0 lna_bias",
+        "xbias iref vdd g gp gate2 gf vbs xn1 xn1 xp1 xp1 xp2 xp2 vdd 0 lna_bias",
         f"vdd vdd 0 {vdd:g}",
         f"iref vdd iref {IREF:g}",
         f"cmix out 0 {C_MIXER:g}",
@@ -319,6 +332,7 @@ class Design:
     lsb_fraction: float = LSB_FRACTION
     with_bank: bool = True
     plates: bool = False
+    solved_lg: float = None
 
     @property
     def cb(self):
@@ -716,6 +730,11 @@ def size(process="tt", temp=27.0, cap_corner="typ", vdd=1.2, plates=False):
     pmos_rows = choose_pmos(design, tables["p"], gm_id, corner)
     c_resonant, reached = settle(design, corner, size_the_bank=False)
 
+    # Predict every code at the Lg that the amplifier is built with, not at the solved one
+    design.solved_lg = design.lg
+    design.lg = drawn_lg()
+    print(f"sizing: Lg solved at {design.solved_lg * 1e9:.3f} nH, codes evaluated at the drawn "
+          f"{design.lg * 1e9:.3f} nH", flush=True)
     codes = evaluate_codes(design)
     return design, equal, gm_id, noise_rows, pmos_rows, c_resonant, codes, reached
 
@@ -809,7 +828,9 @@ def report(design, equal, gm_id, noise_rows, pmos_rows, c_resonant, codes, reach
                       f"(R {inductor_r(design.lsn):.2f} / {inductor_r(design.lsp):.2f} ohm), held"),
         ("Re(Zin) peak over Ls", f"{peak_re:.2f} ohm at Lsn = Lsp = {peak_l * nH:.2f} nH, "
                                  f"{codes[4]['zin_at_f0'].real:.2f} ohm as held"),
-        ("Lg", f"{design.lg * nH:.3f} nH (R {inductor_r(design.lg):.2f} ohm)"),
+        ("Lg solved, code 4 at 2.44 GHz", f"{design.solved_lg * nH:.3f} nH"),
+        ("Lg drawn (ip/lna_top.sp)", f"{design.lg * nH:.3f} nH (R {inductor_r(design.lg):.2f} ohm), "
+                                     "used below"),
         ("CB", f"{design.cb * 1e12:.3f} pF, w = l = {design.cb_side:.2f} um, bottom plate on rf"),
         ("CC1", f"{design.cc1 * 1e12:.3f} pF, w = l = {design.cc1_side:.2f} um, "
                 f"{design.cc1 / mp1.point['cgs_total']:.1f} x Cgs of MP1"),
@@ -848,7 +869,7 @@ def report(design, equal, gm_id, noise_rows, pmos_rows, c_resonant, codes, reach
     degeneration = OMEGA0 * max(mn1.point["gm"] * design.lsn, mp1.point["gm"] * design.lsp)
 
     print()
-    print("Input match, Zin at rfin with the pad")
+    print(f"Input match at the drawn Lg of {design.lg * nH:.3f} nH, Zin at rfin with the pad")
     print(f"  The two-branch form alone asks for Lsn = Lsp = {alone.lsn * nH:.2f} nH, where the "
           f"full network\n  gives Re(Zin) = {alone_re:.1f} ohm. The form needs w gm Ls << 1, and here "
           f"w gm Ls = {degeneration:.2f},\n  so Lg is solved on the full small-signal network "
@@ -908,7 +929,7 @@ def to_json(design, gm_id, c_resonant, codes, forms, up, down, corner, reached):
         "gm_id": gm_id,
         "mn1": device(design.mn1),
         "mp1": device(design.mp1),
-        "lsn_h": design.lsn, "lsp_h": design.lsp, "lg_h": design.lg,
+        "lsn_h": design.lsn, "lsp_h": design.lsp, "lg_h": design.lg, "lg_solved_h": design.solved_lg,
         "q_inductor": Q_INDUCTOR,
         "cb_f": design.cb, "cb_side_um": design.cb_side,
         "cc1_f": design.cc1, "cc1_side_um": design.cc1_side,
