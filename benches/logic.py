@@ -69,7 +69,7 @@ def deck(vvp, codes, vdd):
     lines += [
         "",
         "* amplifier model with the 50 ohm source, pad and mixer load",
-        "nlna rfin out b2 b1 b0 cres vdd 0 trim_lna",
+        "nlna rfin out vdd b2 b1 b0 cres vdd 0 trim_lna",
         ".model trim_lna sickle_lna",
         "vsrc emf 0 0",
         "rsrc emf rfin 50",

@@ -25,7 +25,7 @@ CONFIG = "signoff/sickle.toml"
 OUT = ROOT / "build" / "work" / "model" / "curves"
 DOC = ROOT / "doc" / "model_curves.md"
 PLOTS = ROOT / "doc" / "plots"
-CORNERS = ("typ", "slow", "cold", "fast")
+CORNERS = ("typ", "slow", "cold", "fast", "hot")
 COMPRESSION_DBM = np.arange(-40.0, 2.0, 2.0)
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$", re.MULTILINE)
 NETLISTS = re.compile(r"Not a sign-off\. (.*); runs in ")
@@ -90,15 +90,16 @@ def use_corner(folder, name):
 
 # Trim map
 
-def trim_point(freq, s11):
+def trim_point(freq, v_emf, v_rfin):
     """Resonance and Re(Zin) there, with the pad, and S11 at 2.44 GHz, as the sparam bench reports them."""
-    zport = rf.zin_from_s11(s11) - 1 / (2j * np.pi * freq * model.DEEMBED_FARADS)
+    zport = v_rfin * bench.SOURCE_OHMS / (v_emf - v_rfin)
     resonance = rf.resonance_hz(freq, zport, near=bench.CENTRE_HZ)
     index = int(np.argmin(np.abs(freq - bench.CENTRE_HZ)))
+    s11 = (zport[index] - bench.SOURCE_OHMS) / (zport[index] + bench.SOURCE_OHMS)
     return {
         "f0_ghz": resonance / 1e9,
         "rezin_ohm": float(np.interp(resonance, freq, zport.real)),
-        "s11_db": float(20 * np.log10(abs(s11[index]))),
+        "s11_db": float(20 * np.log10(abs(s11))),
     }
 
 
@@ -106,21 +107,21 @@ def model_trim(params):
     control = [".control", f"pre_osdi {model.OSDI}", "op"]
     for code in bench.CODES:
         control += bench.alter_code(code)
-        control += [model.ZIN_SWEEP, f"write model_zin_{code}.raw S_1_1", "destroy"]
+        control += [model.INPUT_AC, f"write model_input_{code}.raw v(emf) v(rfin)", "destroy"]
     control += [".endc", ".end"]
-    deck = model.model_head("model trim map") + model.model_fixture(bench.MID_CODE, bench.sp_ports(),
+    deck = model.model_head("model trim map") + model.model_fixture(bench.MID_CODE, bench.emf_source(),
                                                                       model.model_card(params))
     spice.run(deck + "\n".join(control) + "\n", "model_trim")
     folder = spice.run_dir()
-    return {code: read_raw(folder / f"model_zin_{code}.raw") for code in bench.CODES}
+    return {code: read_raw(folder / f"model_input_{code}.raw") for code in bench.CODES}
 
 
 def trim_map(folder, params):
     rows = {}
     for code, raw in model_trim(params).items():
-        transistors = read_raw(folder / f"zin_{code}.raw")
-        rows[code] = {"transistors": trim_point(transistors.scale, transistors["S_1_1"]),
-                      "model": trim_point(raw.scale, raw["S_1_1"])}
+        transistors = read_raw(folder / f"input_{code}.raw")
+        rows[code] = {"transistors": trim_point(transistors.scale, transistors["v(emf)"], transistors["v(rfin)"]),
+                      "model": trim_point(raw.scale, raw["v(emf)"], raw["v(rfin)"])}
     return rows
 
 

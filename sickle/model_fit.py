@@ -3,10 +3,14 @@
 import math
 
 import numpy as np
+from scipy import optimize
 
 CODES = range(8)
-FIT_BAND_HZ = (2.30e9, 2.58e9)
+FIT_BAND_HZ = (2.0e9, 3.2e9)
 CENTRE_HZ = 2.44e9
+
+# Largest rms misfit of the gate network, relative to the admittance at each point
+GATE_FIT_LIMIT = 0.05
 
 # A block with no pole in reach is given one this far above the frequency it was measured at
 NO_POLE_FACTOR = 100.0
@@ -25,84 +29,169 @@ def code_bits(code):
     return [(code >> 2) & 1, (code >> 1) & 1, code & 1]
 
 
-def input_network(freq, zin_by_code, band=FIT_BAND_HZ, centre=CENTRE_HZ):
-    """Fit Zin per code to R(C) + jwL + 1/(jwC) with one L and C = c0 plus a capacitance per bit."""
+def _check_sweep(freq, z_by_code, band, centre, name):
     freq = _vector(freq, "freq")
     if np.any(np.diff(freq) <= 0):
         raise ValueError("freq must increase")
-    if sorted(zin_by_code) != list(CODES):
-        raise ValueError(f"Zin is needed at codes 0 to 7, got {sorted(zin_by_code)}")
+    if sorted(z_by_code) != list(CODES):
+        raise ValueError(f"{name} is needed at codes 0 to 7, got {sorted(z_by_code)}")
     inside = (freq >= band[0]) & (freq <= band[1])
     if inside.sum() < 3:
         raise ValueError(f"fewer than 3 points between {band[0]:g} and {band[1]:g} Hz")
     if not freq[0] <= centre <= freq[-1]:
         raise ValueError(f"the sweep does not reach {centre:g} Hz")
+    traces = {}
+    for code in CODES:
+        trace = _vector(z_by_code[code], f"{name} at code {code}", complex_ok=True)
+        if trace.shape != freq.shape:
+            raise ValueError(f"{name} at code {code} has {trace.size} points, freq has {freq.size}")
+        traces[code] = trace
+    return freq, inside, traces
 
-    # Solve X/w = L - 1/(C_k w^2) for L and every 1/C_k at once
-    # Scale the unknowns to the centre, because w^2 near 2e20 leaves lstsq unable to see 1/C_k otherwise.
+
+def input_parts(freq, v_emf, v_rfin, v_gate, source_ohms=50.0, pad_farads=100e-15, esd_ohms=1e6):
+    """Series impedance from rfin to the gate and shunt impedance from the gate to ground, from one AC run.
+
+    The source, pad and ESD path sit outside the amplifier, so the current into rfin is what the source
+    gives less what the pad and ESD path take.
+    """
+    freq = _vector(freq, "freq")
+    v_emf, v_rfin, v_gate = (_vector(values, name, complex_ok=True) for values, name in
+                             ((v_emf, "v_emf"), (v_rfin, "v_rfin"), (v_gate, "v_gate")))
+    if not v_emf.shape == v_rfin.shape == v_gate.shape == freq.shape:
+        raise ValueError("freq and the three voltages must be equal-length vectors")
+    if np.any(freq <= 0) or source_ohms <= 0:
+        raise ValueError("frequencies and the source resistance must be positive")
+    omega = 2 * np.pi * freq
+    current = (v_emf - v_rfin) / source_ohms - v_rfin * (1j * omega * pad_farads + 1 / esd_ohms)
+    if np.any(np.abs(current) == 0):
+        raise ValueError("no current flows into rfin")
+    return (v_rfin - v_gate) / current, v_gate / current
+
+
+def series_branch(freq, z_by_code, band=FIT_BAND_HZ, centre=CENTRE_HZ):
+    """Fit one R + jwL + 1/(jwC) to the series impedance from rfin to the gate, over every code at once."""
+    freq, inside, traces = _check_sweep(freq, z_by_code, band, centre, "the series impedance")
+
+    # Solve X/w = L - 1/(C w^2), scaled to the centre as in gate_network
     omega = 2 * np.pi * freq[inside]
     w_centre = 2 * np.pi * centre
-    rows, rhs = [], []
-    for code in CODES:
-        zin = _vector(zin_by_code[code], f"Zin at code {code}", complex_ok=True)
-        if zin.shape != freq.shape:
-            raise ValueError(f"Zin at code {code} has {zin.size} points, freq has {freq.size}")
-        for w, reactance in zip(omega, zin[inside].imag):
-            row = np.zeros(1 + len(CODES))
-            row[0] = 1.0
-            row[1 + code] = -(w_centre / w) ** 2
-            rows.append(row)
-            rhs.append(reactance * w_centre / w)
-    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
+    rows = np.column_stack([np.ones_like(omega), -(w_centre / omega) ** 2])
+    design = np.vstack([rows] * len(CODES))
+    rhs = np.concatenate([traces[code][inside].imag * w_centre / omega for code in CODES])
+    solution, *_ = np.linalg.lstsq(design, rhs, rcond=None)
     inductance = float(solution[0]) / w_centre
-    elastance = solution[1:] * w_centre
-    if inductance <= 0 or np.any(elastance <= 0):
-        raise ValueError("Zin does not look like a series LC near the band: L or a C came out negative")
-    caps = 1 / elastance
+    elastance = float(solution[1]) * w_centre
+    if inductance <= 0 or elastance <= 0:
+        raise ValueError("the series impedance does not look like a series LC: L or C came out negative")
+    resistance = float(np.mean([np.interp(centre, freq, traces[code].real) for code in CODES]))
+    if resistance <= 0:
+        raise ValueError("the series resistance at the centre is not positive")
+    fitted = resistance + 1j * omega * inductance + elastance / (1j * omega)
+    error = max(float(np.max(np.abs(fitted - traces[code][inside]) / np.abs(traces[code][inside])))
+                for code in CODES)
+    return {"r_s": resistance, "l_s": inductance, "c_s": 1 / elastance, "series_error": error}
 
-    # Split the capacitance into c0 and one step per bit
-    design = np.array([[1.0, *code_bits(code)] for code in CODES])
-    steps, *_ = np.linalg.lstsq(design, caps, rcond=None)
-    c0, c_b2, c_b1, c_b0 = (float(value) for value in steps)
-    if c0 <= 0 or min(c_b2, c_b1, c_b0) < 0:
-        raise ValueError("the bank steps came out negative: a higher code must add capacitance")
-    model_caps = design @ steps
 
-    # Fit Re(Zin) at the centre as r_in (c0/C)^r_exp
-    resistance = np.array([np.interp(centre, freq, np.asarray(zin_by_code[code]).real) for code in CODES])
-    if np.any(resistance <= 0):
-        raise ValueError("Re(Zin) at the centre is not positive at every code")
-    slope, intercept = np.polyfit(np.log(c0 / model_caps), np.log(resistance), 1)
+def _gate_admittance(values, bits, omega):
+    c0, c_b2, c_b1, c_b0, r_m, l_m, c_m = values
+    bank = (c0 + bits @ np.array([c_b2, c_b1, c_b0])) * 1e-12
+    branch = r_m + 1j * omega * l_m * 1e-9 + 1 / (1j * omega * c_m * 1e-12)
+    return 1j * omega * bank + 1 / branch
 
+
+def gate_network(freq, z_by_code, band=FIT_BAND_HZ, centre=CENTRE_HZ):
+    """Fit the gate's shunt impedance at every code to the bank in parallel with the input devices' branch.
+
+    The bank is c0 plus a step for each bit, straight to ground; the devices are one series R, L and C,
+    the same at every code. The fit works in pF, nH and ohm and weighs each point by its own magnitude.
+    """
+    freq, inside, traces = _check_sweep(freq, z_by_code, band, centre, "the gate impedance")
+    omega = 2 * np.pi * freq[inside]
+    bits = np.array([code_bits(code) for code in CODES], dtype=float)
+    admittance = {}
+    for code in CODES:
+        if np.any(traces[code] == 0):
+            raise ValueError(f"the gate impedance at code {code} is zero")
+        admittance[code] = 1 / traces[code][inside]
+
+    # Start from the capacitance each code shows at the centre, half of it in the bank
+    w_centre = 2 * np.pi * centre
+    at_centre = np.array([np.interp(centre, freq, (1 / traces[code]).imag) / w_centre for code in CODES]) * 1e12
+    design = np.column_stack([np.ones(len(CODES)), bits])
+    steps, *_ = np.linalg.lstsq(design, at_centre, rcond=None)
+    if steps[0] <= 0:
+        raise ValueError("the gate impedance does not look capacitive at the centre")
+    start = [steps[0] / 2, *np.clip(steps[1:], 1e-3, None), 100.0, 2.0, steps[0] / 2]
+
+    def residuals(values):
+        parts = []
+        for code in CODES:
+            error = (_gate_admittance(values, bits[code], omega) - admittance[code]) / np.abs(admittance[code])
+            parts += [error.real, error.imag]
+        return np.concatenate(parts)
+
+    result = optimize.least_squares(residuals, start, bounds=(1e-6, np.inf), x_scale="jac")
+    if not result.success:
+        raise ValueError(f"the gate network fit did not converge: {result.message}")
+    c0, c_b2, c_b1, c_b0, r_m, l_m, c_m = (float(value) for value in result.x)
+    error = float(np.sqrt(np.mean(result.fun ** 2)))
+    if error > GATE_FIT_LIMIT:
+        raise ValueError(f"the gate network misses the gate impedance by {100 * error:.1f}% rms")
     return {
-        "l_in": inductance,
-        "c0": c0,
-        "c_b2": c_b2,
-        "c_b1": c_b1,
-        "c_b0": c_b0,
-        "r_in": float(math.exp(intercept)),
-        "r_exp": float(slope),
-        "caps": {code: float(caps[code]) for code in CODES},
-        "cap_error": float(np.max(np.abs(model_caps / caps - 1))),
+        "c0": c0 * 1e-12,
+        "c_b2": c_b2 * 1e-12,
+        "c_b1": c_b1 * 1e-12,
+        "c_b0": c_b0 * 1e-12,
+        "r_m": r_m,
+        "l_m": l_m * 1e-9,
+        "c_m": c_m * 1e-12,
+        "gate_error": error,
     }
 
 
-def one_pole(low, high, f_high):
-    """Gain and pole of a one-pole block from its magnitude well below the pole and at f_high."""
-    low, high = abs(complex(low)), abs(complex(high))
-    if not (np.isfinite(low) and np.isfinite(high)) or low == 0 or high == 0 or f_high <= 0:
-        raise ValueError("a one-pole fit needs two finite, nonzero responses and a positive frequency")
-    if high >= low:
-        return low, NO_POLE_FACTOR * f_high
-    return low, f_high / math.sqrt((low / high) ** 2 - 1)
+def one_pole(freq, response, band):
+    """Gain and pole of a one-pole block, a / sqrt(1 + (f/fp)^2) fitted to its magnitude over the band.
+
+    1/|H|^2 is a straight line in f^2, so the fit is a linear least-squares one. A block whose magnitude
+    does not fall over the band is given a pole far above it.
+    """
+    freq = _vector(freq, "freq")
+    response = _vector(response, "response", complex_ok=True)
+    if response.shape != freq.shape:
+        raise ValueError(f"the response has {response.size} points, freq has {freq.size}")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("freq must be positive and increase")
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if inside.sum() < 3:
+        raise ValueError(f"fewer than 3 points between {band[0]:g} and {band[1]:g} Hz")
+    magnitude = np.abs(response[inside])
+    if np.any(magnitude == 0):
+        raise ValueError("the response is zero inside the band")
+    f_squared = freq[inside] ** 2
+    slope, intercept = np.polyfit(f_squared, 1 / magnitude ** 2, 1)
+    if intercept <= 0:
+        raise ValueError("the response rises too steeply over the band for one pole")
+    gain = 1 / math.sqrt(intercept)
+    if slope <= 0:
+        return gain, NO_POLE_FACTOR * float(freq[inside][-1])
+    return gain, math.sqrt(intercept / slope)
 
 
-def transconductance(i_x, v_gate):
-    """Gm that turns the model's gate voltage into the stage's short-circuit current at x."""
-    i_x, v_gate = complex(i_x), complex(v_gate)
-    if not (np.isfinite(abs(i_x)) and np.isfinite(abs(v_gate))) or v_gate == 0:
-        raise ValueError("the gate voltage is zero or a response is not finite")
-    return abs(i_x / v_gate)
+def one_pole_response(freq, gain, pole):
+    return gain / (1 + 1j * np.asarray(freq, dtype=float) / pole)
+
+
+def transadmittance(freq, i_x, v_gate):
+    """Stage current into x held at AC ground over the gate voltage that the stage itself sees."""
+    freq = _vector(freq, "freq")
+    i_x = _vector(i_x, "i_x", complex_ok=True)
+    v_gate = _vector(v_gate, "v_gate", complex_ok=True)
+    if not i_x.shape == v_gate.shape == freq.shape:
+        raise ValueError("freq, i_x and v_gate must be equal-length vectors")
+    if np.any(v_gate == 0):
+        raise ValueError("the gate voltage is zero")
+    return i_x / v_gate
 
 
 def gate_amplitude_at_iip3(compression_db, gate_amplitude):
@@ -125,16 +214,27 @@ def series_noise(out_noise, gain, source_ohms, temp_c, other_noise=0.0):
     return math.sqrt(max(excess, 0.0))
 
 
+def code_capacitance(params, code):
+    return params["c0"] + sum(params[name] * bit for name, bit in zip(("c_b2", "c_b1", "c_b0"), code_bits(code)))
+
+
+def input_impedance(params, code, freq):
+    """The model's series and shunt impedances at the code, the shunt with its DC path."""
+    omega = 2 * np.pi * np.asarray(freq, dtype=float)
+    series = params["r_s"] + 1j * omega * params["l_s"] + 1 / (1j * omega * params["c_s"])
+    branch = params["r_m"] + 1j * omega * params["l_m"] + 1 / (1j * omega * params["c_m"])
+    admittance = 1j * omega * code_capacitance(params, code) + 1 / branch + 1 / params["r_dc"]
+    return series, 1 / admittance
+
+
 def gate_transfer(params, code, freq, source_ohms=50.0, pad_farads=100e-15, esd_ohms=1e6):
     """Gate voltage over source EMF in the model, with the bench's source and pad outside it."""
-    bits = code_bits(code)
-    capacitance = params["c0"] + sum(params[name] * bit for name, bit in zip(("c_b2", "c_b1", "c_b0"), bits))
-    omega = 2 * np.pi * freq
-    zin = (params["r_in"] * (params["c0"] / capacitance) ** params["r_exp"]
-           + 1j * omega * params["l_in"] + 1 / (1j * omega * capacitance))
-    shunt = 1 / (1j * omega * pad_farads + 1 / esd_ohms + 1 / zin)
-    v_rfin = shunt / (source_ohms + shunt)
-    return v_rfin / zin / (1j * omega * capacitance)
+    omega = 2 * np.pi * np.asarray(freq, dtype=float)
+    series, shunt = input_impedance(params, code, freq)
+    zin = series + shunt
+    outside = 1 / (1j * omega * pad_farads + 1 / esd_ohms + 1 / zin)
+    v_rfin = outside / (source_ohms + outside)
+    return v_rfin * shunt / zin
 
 
 def p1db_dbm(levels_dbm, gains_db):

@@ -224,6 +224,24 @@ def iip3_dbm(t, v_out, f1, f2, p_avail_dbm, t_start, t_stop):
     return p_avail_dbm + (powers["fundamental_dbm"] - powers["im3_dbm"]) / 2
 
 
+def short_step_share(t, step, t_start, t_stop, shortfall=0.9):
+    """Share of the time steps inside the window that the solver cut below shortfall times the step."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)):
+        raise ValueError("t must be a finite vector of two points or more")
+    if step <= 0 or not 0 < shortfall <= 1:
+        raise ValueError("the step must be positive and the shortfall within 0 to 1")
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(f"window {t_start:g} to {t_stop:g} s is not inside the waveform")
+    inside = t[(t >= t_start) & (t <= t_stop)]
+    steps = np.diff(inside)
+    if steps.size == 0:
+        raise ValueError("the window holds no time step")
+    if np.any(steps < 0):
+        raise ValueError("t must not decrease")
+    return float(np.mean(steps < shortfall * step))
+
+
 def im3_slope(p_avail_dbm, p_im3_dbm):
     """Slope in dB/dB of IM3 output power against available input power, about 3 when weakly nonlinear."""
     p_avail_dbm = np.asarray(p_avail_dbm, dtype=float)

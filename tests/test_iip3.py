@@ -200,3 +200,33 @@ write tran.raw v(y)
     iip3 = rf.iip3_dbm(tran.scale, tran["v(y)"], F1, F2, p_avail, *WINDOW)
     print(f"{tran.scale.size} time points, IIP3 {iip3:.4f} dBm, exact {IIP3_DBM:.4f} dBm")
     assert abs(iip3 - IIP3_DBM) < 0.1
+
+
+def test_short_step_share_counts_cut_steps():
+    # Split 20 of the 10 000 even 10 ps steps in the window in half, and 4 more before it
+    t = np.linspace(0, 110e-9, 11001)
+    cut = 50e-9 + 5e-12 + 10e-12 * np.arange(20)
+    early = 2e-9 + 5e-12 + 10e-12 * np.arange(4)
+    t = np.sort(np.concatenate([t, cut, early]))
+    share = rf.short_step_share(t, 10e-12, 10e-9, 110e-9)
+    print(f"\nshare of cut steps {share:.6f}, expected {40 / 10020:.6f}")
+    assert share == pytest.approx(40 / 10020, rel=1e-9)
+
+    print("an even grid has no cut step")
+    assert rf.short_step_share(np.linspace(0, 110e-9, 11001), 10e-12, 10e-9, 100e-9) == 0.0
+
+
+def test_short_step_share_rejects_bad_input():
+    t = np.arange(0, 110e-9, 10e-12)
+    print("\nwindow outside the waveform, a zero step and NaN must be refused")
+    with pytest.raises(ValueError, match="not inside"):
+        rf.short_step_share(t, 10e-12, 10e-9, 200e-9)
+    with pytest.raises(ValueError, match="positive"):
+        rf.short_step_share(t, 0.0, 10e-9, 100e-9)
+    garbled = t.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        rf.short_step_share(garbled, 10e-12, 10e-9, 100e-9)
+    backwards = np.concatenate([t[:2000], t[1000:1500], t[2000:]])
+    with pytest.raises(ValueError, match="decrease"):
+        rf.short_step_share(backwards, 10e-12, 1e-9, 100e-9)
