@@ -1,4 +1,4 @@
-# Supply ramp, start-up and idle power
+# Supply ramp, start-up, idle power, standby and wake-up
 
 import concurrent.futures
 
@@ -7,8 +7,16 @@ from sickle.raw import read_raw
 
 RAMP_S = 1e-6
 FINE_STOP_S = 2e-6
-STOP_S = 20e-6
+IDLE_WINDOW_S = (18e-6, 20e-6)
 SETTLE_VOLTS = 1e-3
+
+# Power-down: en falls after the idle window, the standby current is averaged once the bias has
+# discharged, then en rises and the nodes settle again
+SLEEP_S = 20e-6
+STANDBY_WINDOW_S = (23e-6, 26e-6)
+WAKE_S = 26e-6
+STOP_S = 34e-6
+EN_EDGE_S = 2e-9
 
 # Load the code right after the ramp, on a 100 MHz serial clock that the 200 ps step resolves
 LOAD = serial.Load(start=RAMP_S, period=10e-9, edge=1e-9)
@@ -23,13 +31,20 @@ SETTLE_NODES = [
 ]
 
 
+def enable_pwl():
+    """en with the supply ramp, low from SLEEP_S, high again from WAKE_S, with a real edge each way."""
+    points = [(0, "0"), (RAMP_S, "{vdd}"), (SLEEP_S, "{vdd}"), (SLEEP_S + EN_EDGE_S, "0"),
+              (WAKE_S, "0"), (WAKE_S + EN_EDGE_S, "{vdd}")]
+    return " ".join(f"{time:g} {level}" for time, level in points)
+
+
 def circuit(code):
     lines = [
         "xdut rfin out iref en b2 b1 b0 vdd 0 lna_top",
         "* supply and reference ramp; DC values serve the .op check",
         f"vdd vdd 0 dc {{vdd}} pwl(0 0 {RAMP_S:g} {{vdd}})",
         f"iref vdd iref dc {bench.IREF_AMPS:g} pwl(0 0 {RAMP_S:g} {bench.IREF_AMPS:g})",
-        f"ven nen 0 dc {{vdd}} pwl(0 0 {RAMP_S:g} {{vdd}})",
+        f"ven nen 0 dc {{vdd}} pwl({enable_pwl()})",
         "ren nen en 1k",
     ]
     lines += serial.register_lines(code, LOAD)
@@ -53,17 +68,29 @@ def fine_control():
 
 
 def long_control():
-    """Ramp, then idle to 20 us, with the register's outputs and the idle power at the end."""
+    """Ramp, idle, standby and wake, with the register's outputs at the end."""
     lines = [".control", f"tran 5n {STOP_S:g} 0 5n", f"write long.raw {probes()}"]
     for bit in serial.BITS:
         lines += [f"let reg_{bit} = v({bit})[length(v({bit})) - 1]", f"print reg_{bit}"]
 
-    # Average the last 2 us, reference and register included
+    # Average the idle power, reference and register included
+    start, stop = IDLE_WINDOW_S
     lines += [
         "let supply_power = -i(vdd) * v(vdd)",
-        f"meas tran power_w avg supply_power from={STOP_S - 2e-6:g} to={STOP_S:g}",
+        f"meas tran power_w avg supply_power from={start:g} to={stop:g}",
         "let power_mw = power_w * 1000",
         "print power_mw",
+    ]
+
+    # Average the standby current from vdd, less the reference current that the iref source draws from it
+    start, stop = STANDBY_WINDOW_S
+    lines += [
+        "let supply_current = -i(vdd)",
+        f"meas tran standby_a avg supply_current from={start:g} to={stop:g}",
+        f"meas tran standby_peak_a max supply_current from={start:g} to={stop:g}",
+        f"let standby_ua = (standby_a - {bench.IREF_AMPS:g}) * 1e6",
+        f"let standby_peak_ua = (standby_peak_a - {bench.IREF_AMPS:g}) * 1e6",
+        "print standby_ua standby_peak_ua",
         ".endc",
         ".end",
     ]
@@ -88,21 +115,32 @@ def main():
         fine_log, long_log = pool.map(simulate, ("fine", "long"), (code, code))
     bench.check_op(fine_log)
 
-    found = spice.values(long_log, ["power_mw"] + [f"reg_{bit}" for bit in serial.BITS])
+    names = ["power_mw", "standby_ua", "standby_peak_ua"] + [f"reg_{bit}" for bit in serial.BITS]
+    found = spice.values(long_log, names)
     serial.check_bits(code, {bit: found[f"reg_{bit}"] for bit in serial.BITS}, bench.supply())
 
-    # Settle of each node against its value at 20 us, from the end of the ramp
+    # Settle of each node against its value at the end of the long run, from the end of the ramp
     folder = spice.run_dir()
     fine, late = read_raw(folder / "fine.raw"), read_raw(folder / "long.raw")
     nodes = {node: [(run.scale, run[f"v({node})"]) for run in (fine, late)] for node in SETTLE_NODES}
-    worst, times = settle.worst_settle(nodes, SETTLE_VOLTS, RAMP_S)
+    worst, times = settle.worst_settle(nodes, SETTLE_VOLTS, RAMP_S, stop=SLEEP_S)
     for node, seconds in times.items():
         print(f"settle {node} {seconds * 1e6:.4f} us", flush=True)
     print(f"slowest node {worst}", flush=True)
 
+    # Wake-up: the same nodes and tolerance, from en rising
+    wake = {node: [(late.scale, late[f"v({node})"])] for node in SETTLE_NODES}
+    wake_worst, wake_times = settle.worst_settle(wake, SETTLE_VOLTS, WAKE_S)
+    for node, seconds in wake_times.items():
+        print(f"wake {node} {seconds * 1e6:.4f} us", flush=True)
+    print(f"slowest node to wake {wake_worst}", flush=True)
+    print(f"standby peak {found['standby_peak_ua']:.4g} uA", flush=True)
+
     bench.figure("code", code)
     bench.figure("settle_us", times[worst] * 1e6)
     bench.figure("power_mw", found["power_mw"])
+    bench.figure("standby_ua", found["standby_ua"])
+    bench.figure("wake_us", wake_times[wake_worst] * 1e6)
 
 
 if __name__ == "__main__":

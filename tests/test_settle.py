@@ -93,3 +93,44 @@ def test_no_node_fails():
         settle.worst_settle({}, TOLERANCE, START)
     with pytest.raises(ValueError):
         settle.worst_settle({"g": []}, TOLERANCE, START)
+
+
+def test_stop_leaves_later_excursions_out():
+    # Disturb a settled node after stop: judged to stop, against its value at stop, it reads its own decay
+    time, wave = decay(TAU, stop=6e-6, points=60001)
+    wave = wave + 0.3 * (time > 4e-6)
+    nodes = {"node": [(time, wave)]}
+    _, times = settle.worst_settle(nodes, TOLERANCE, START, stop=4e-6)
+    _, unbounded = settle.worst_settle(nodes, TOLERANCE, START)
+    print(f"\nto stop: {times['node'] * 1e9:.1f} ns, to the end: {unbounded['node'] * 1e6:.3f} us")
+    assert times["node"] == pytest.approx(TAU * np.log(0.5 / TOLERANCE), abs=2 * (time[1] - time[0]))
+    assert unbounded["node"] == pytest.approx(3e-6, abs=1e-9)
+
+
+def test_later_start_ignores_earlier_excursions():
+    # A second event (a wake-up) judged from its own start; the first decay lies before it
+    time = np.linspace(0.0, 10e-6, 100001)
+    wave = 0.6 + 0.5 * np.exp(-np.clip(time - START, 0.0, None) / TAU) * (time < 5e-6)
+    wave = wave - 0.4 * np.exp(-np.clip(time - 6e-6, 0.0, None) / (2 * TAU)) * (time >= 6e-6)
+    _, times = settle.worst_settle({"node": [(time, wave)]}, TOLERANCE, 6e-6)
+    print(f"\nsecond event: {times['node'] * 1e9:.1f} ns")
+    assert times["node"] == pytest.approx(2 * TAU * np.log(0.4 / TOLERANCE), abs=2e-10)
+
+
+def test_final_value_at_stop_is_interpolated():
+    time = np.array([0.0, 1.0, 2.0])
+    wave = np.array([0.0, 1.0, 3.0])
+    assert settle.final_value((time, wave), 1.5) == pytest.approx(2.0)
+    assert settle.final_value((time, wave)) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("stop", [-1.0, 2.5])
+def test_stop_outside_the_run_fails(stop):
+    time, wave = np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 3.0])
+    with pytest.raises(ValueError):
+        settle.final_value((time, wave), stop)
+
+
+def test_stop_before_start_fails():
+    with pytest.raises(ValueError):
+        settle.worst_settle({"node": [decay(TAU)]}, TOLERANCE, START, stop=0.5e-6)
