@@ -2,7 +2,7 @@
 
 import concurrent.futures
 
-from sickle import bench, rf, spice
+from sickle import bench, nodeset, rf, spice
 from sickle.raw import read_raw
 
 TONES_HZ = (2.43e9, 2.45e9)
@@ -50,7 +50,8 @@ def run_level(code, index, level_dbm):
 
 
 def main():
-    report, _ = bench.trim_sweep("ip3 trim sweep")
+    nodesets = nodeset.operating_point("ip3 op", bench.fixture(bench.MID_CODE, bench.sp_ports()))
+    report, _ = bench.trim_sweep("ip3 trim sweep", nodesets)
     code = report["code"]
     bench.figure("code", code)
 

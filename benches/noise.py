@@ -11,7 +11,7 @@ PLOT_NOISE = "noise v(out) vsrc lin 31 2.30e9 2.60e9"
 
 def main():
     nodesets = nodeset.operating_point("noise op", bench.fixture(bench.MID_CODE, bench.sp_ports()))
-    report, _ = nodeset.trim_sweep("noise trim sweep", nodesets)
+    report, _ = bench.trim_sweep("noise trim sweep", nodesets)
     code = report["code"]
 
     # Run .noise at the picked code

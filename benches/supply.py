@@ -2,7 +2,7 @@
 
 import concurrent.futures
 
-from sickle import bench, serial, settle, spice
+from sickle import bench, nodeset, serial, settle, spice
 from sickle.raw import read_raw
 
 RAMP_S = 1e-6
@@ -107,7 +107,8 @@ def simulate(name, code):
 
 
 def main():
-    report, _ = bench.trim_sweep("supply trim sweep")
+    nodesets = nodeset.operating_point("supply op", bench.fixture(bench.MID_CODE, bench.sp_ports()))
+    report, _ = bench.trim_sweep("supply trim sweep", nodesets)
     code = report["code"]
 
     # Run the fine and the long transient at once; both start from the same zero-supply state

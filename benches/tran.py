@@ -22,7 +22,7 @@ TONE_START_S = LOAD.end + 0.4e-9
 
 def main():
     nodesets = nodeset.operating_point("tran op", bench.fixture(bench.MID_CODE, bench.sp_ports()))
-    report, _ = nodeset.trim_sweep("tran trim sweep", nodesets)
+    report, _ = bench.trim_sweep("tran trim sweep", nodesets)
     code = report["code"]
 
     # Size the EMF for -40 dBm available from 50 ohm

@@ -136,15 +136,15 @@ def emf_source(ac=1, tran=""):
     ]
 
 
-def trim_sweep(title="trim sweep"):
-    """Simulate S11 at 2.44 GHz for every code and pick the lowest."""
+def trim_sweep(title="trim sweep", nodesets=()):
+    """Simulate S11 at 2.44 GHz for every code and pick the lowest, from nodesets where given."""
     folder = spice.run_dir()
     control = [".control"] + op_lines()
     for code in CODES:
         control += alter_code(code)
         control += [f"sp lin 3 2.43e9 2.45e9", f"write trim_{code}.raw S_1_1", "destroy"]
     control += [".endc", ".end"]
-    deck = spice.deck_head(title) + fixture(MID_CODE, sp_ports()) + "\n".join(control) + "\n"
+    deck = spice.deck_head(title) + fixture(MID_CODE, sp_ports() + list(nodesets)) + "\n".join(control) + "\n"
     log = spice.run(deck, "trim")
     op = check_op(log)
 

@@ -5,10 +5,7 @@ import os
 import re
 from pathlib import Path
 
-import numpy as np
-
-from sickle import bench, rf, spice
-from sickle.raw import read_raw
+from sickle import bench, spice
 
 NODE_FILE = "op_nodes.ic"
 AMPLIFIER = "xdut."
@@ -60,31 +57,3 @@ def operating_point(title, netlist):
     log = spice.run(spice.deck_head(title) + netlist + "\n".join(control) + "\n", "op")
     bench.check_op(log)
     return read_nodesets(path)
-
-
-def trim_sweep(title, nodesets):
-    """S11 at 2.44 GHz at every code, from the given nodesets, and the code that the trim picks."""
-    folder = spice.run_dir()
-    control = [".control"] + bench.op_lines()
-    for code in bench.CODES:
-        control += bench.alter_code(code)
-        control += ["sp lin 3 2.43e9 2.45e9", f"write trim_{code}.raw S_1_1", "destroy"]
-    control += [".endc", ".end"]
-    netlist = bench.fixture(bench.MID_CODE, bench.sp_ports() + list(nodesets))
-    log = spice.run(spice.deck_head(title) + netlist + "\n".join(control) + "\n", "trim")
-    op = bench.check_op(log)
-
-    s11 = {}
-    for code in bench.CODES:
-        raw = read_raw(folder / f"trim_{code}.raw")
-        index = int(np.argmin(np.abs(raw.scale - bench.CENTRE_HZ)))
-        if abs(raw.scale[index] - bench.CENTRE_HZ) > 1.0:
-            raise spice.SpiceError("the trim sweep has no point at 2.44 GHz")
-        s11[code] = raw["S_1_1"][index]
-    report = rf.trim_report(s11, bench.MID_CODE)
-    print(
-        f"trim: code {report['code']}, S11 {report['s11_mid_db']:.2f} dB at mid code, "
-        f"{report['s11_picked_db']:.2f} dB picked",
-        flush=True,
-    )
-    return report, op
