@@ -21,6 +21,7 @@ ESD_OHMS = 1e6
 HOLD_FARADS = 1e-6
 FEEDBACK_OHMS = 241.0
 GATE_DC_OHMS = 1e6
+OFF_CURRENT_TOLERANCE_AMPS = 0.1e-6
 BOLTZMANN = 1.38064852e-23
 
 # Each stage's gain and pole are fitted over this band, wider than the one the model is judged in
@@ -321,9 +322,11 @@ def main():
     off_gain = float(rf.voltage_gain_db(off_phasor, bench.tone_emf(TONE_LEVELS_DBM[0])))
     bench.figure("gain_off_db", off_gain)
     params["a_off"] = min(1.0, 10 ** ((off_gain - tone_gains[0]) / 20))
-    if off_current < 0:
+    # Take a reading within the solver's current tolerance of zero as zero; the cold corner's
+    # leakage sits under it, since the reading is the difference of two currents near 100 uA
+    if off_current < -OFF_CURRENT_TOLERANCE_AMPS:
         raise spice.SpiceError(f"the supply current with en low is {off_current * 1e6:.3f} uA, below zero")
-    params["idd_off"] = off_current
+    params["idd_off"] = max(off_current, 0.0)
     params["vout_off"] = off_level
 
     # Fit the input noise from the transistors' output noise, with the model's own gain

@@ -172,3 +172,88 @@ With `[spice] include` pointing at the kit's standard-cell SPICE, ngspice warned
 The first whole run with the register in the tran and supply benches (`signoff run signoff/sickle.toml`) took 26 minutes, and the tran bench ran 591 s at typical against the 10 minutes set for it: the register's transistors and the 5.5 ns load before the tone made each corner's 36 ns run at a 2 ps step about a fifth longer, and the machine was loaded with the ip3 bench's two ngspice runs a corner beside it. No bench step was coarsened to make room. The tran bench now has 20 minutes and the ip3 bench 15, both under signoff's own 30, and `make signoff` runs the two configurations side by side, because neither keeps the eight cores busy through its run: the core configuration's DRC, LVS and extraction run on one core, and the sickle run's faults check kept about four busy for its last five minutes.
 
 The first `.ci/run` on a clean clone with both changes passed but took 30 minutes 5 seconds, over its aim of 30. The tran bench waited 20 ns after the tone started before its 25-period window. Against 20 ns, a 10 ns wait moved the typical gain on the extracted core from 14.0435 to 14.0422 dB and cut the run on a free core from 3.5 to 2.3 minutes (`signoff sim signoff/sickle.toml tran --corner typ`); a 4 ps step in place of 2 ps would have cut it to 1.8 minutes but moved the gain by 0.012 dB, a step error, and was not taken. The bench now waits 10 ns. The next `.ci/run` on a clean clone passed in 1000 s (16 minutes 40 seconds): the spec check took 663 s against 1200 s and the faults check 288 s against 540 s. The faults check runs no tran bench, so part of that drop is the machine's other load during the two runs, which the runs do not control; the tran figures at all four corners round to the same 14.04, 13.78, 14.65 and 13.99 dB.
+
+## Output level followed the supply
+
+The follower's gate was tied to vdd through 20 kohm, so `out` sat one VGS below the supply. At ff, 1.32 V and 85 C it reached 0.7264 V, outside the operating-point window of 0.35 to 0.70 V, and every bench stopped there (`signoff sim signoff/sickle.toml sparam --corner fast --at temp=85`). A servo that centres `out` at 0.5 V cannot work, because MN3's gate would need 1.21 V at ss, 1.08 V and -20 C. The bias now clamps from above only. A one-finger replica of MN3 at MN3's current density makes a copy of `out`, and a comparator pulls the follower's bias node `gfr` down once that copy reaches the x reference. Below that level the comparator carries almost nothing and `gfr` stays at vdd, so the low corners are unchanged. The 20 kohm gate resistor still sits between `gfr` and `gf`.
+
+Two sizes were tried first. A single NMOS whose VGS set the clamp level pulled `out` to 0.414 V at typical, and its VGS rises with temperature, the wrong way. A comparator whose pull-up ran at a quarter of the tail clamped 40 mV under the reference and put `out` at 0.442 V at hot. With the pull-up at half the tail, `headroom --corner C` on the schematic gives the levels below (the headroom bench prints the operating point; passives moved `out` by under 1 mV at the crossings tried). At typical the clamp pulls `out` about 20 mV under its natural level. The clamp loop has 15 dB of loop gain at fast and crosses unity at 11 MHz with 158 degrees of margin (a hand deck with voltage injection at the replica gate, not a bench).
+
+| Point | V(out) (V) | Room to 0.35 and 0.70 V (mV) |
+|---|---|---|
+| typ (tt, 1.20 V, 27 C) | 0.531 | 181, 169 |
+| slow (ss, 1.08 V, 85 C) | 0.423 | 73, 277 |
+| cold (ss, 1.08 V, -20 C) | 0.384 | 34, 316 |
+| fast (ff, 1.32 V, -20 C) | 0.573 | 223, 127 |
+| hot (ff, 1.08 V, 85 C) | 0.476 | 126, 224 |
+| ff, 1.32 V, 85 C | 0.531 | 181, 169 |
+| tt, 1.32 V, 85 C | 0.572 | 222, 128 |
+| ss, 1.32 V, -20 C | 0.585 | 235, 115 |
+| ss, 1.32 V, 85 C | 0.587 | 237, 113 |
+| ff, 1.08 V, -20 C | 0.468 | 118, 232 |
+
+## Bias devices in triode
+
+The headroom bench reads VDSAT from the PSP model's `vdss` output. On a 10 um by 3 um NMOS at VGS = VDS = 0.6 V (tt, 27 C) the hand figure (VGS - VT)/n with n = 1.2 gives 0.329 V against 0.330 V from the model. Its first run on the old bias (`signoff sim signoff/sickle.toml headroom --corner C`, schematic) reproduced the faults found in the design review: xms1c at -108 mV at cold (VDS 19.5 mV), the MP1 servo's output device xsv2.xa2 at -67 mV at cold, and the servo tails at -22 mV at hot. The worst margins were 35.0, -132.9, -108.0, 59.8 and -22.2 mV at typ, slow, cold, fast and hot.
+
+- The MP1 gate sits at 0.31 to 0.37 V with slow transistors, below the output range of an NMOS-pair servo whose tail sits near 0.3 V. Driving a sink's gate directly from the servo was tried first. The sink's VGS had to sit 0.2 V above the tail while its VDSAT stayed under the gate voltage, and no width met both (-102 mV at slow, -18 mV at hot). The servo now drives a PMOS (5 uA, 10 kohm in its source) whose current is mirrored 1:8 into a 40 uA sink. The sink pulls on a diode-connected MP1 finger, so the MP1 gate takes the diode's voltage at every corner. The MP2 loop uses the same sink and diode without the PMOS stage, because its gate sits near 0.45 V at cold.
+- Removing xms1c was tried. Without it the PMOS mirror's feed follows the supply, and the 3 um NMOS mirror moves 20 to 30% per volt, so I(MN1) would move 5 to 9% over the supply range. xms1c stays, with its room made by a wider mirror diode (90 um by 3 um) and a PMOS mirror at 1 um length. A 2 um NMOS mirror was tried and put every output 10 to 12% high, outside the 5% window.
+- xms2 and xms3 were widened to take up the 7% that their drains at V(x) add, and the servo pair and loads were resized so that the tail sits between the tail sink's room and the output device's.
+
+After the repair the least margin is 123.7, 69.8, 80.2, 109.6 and 77.8 mV at typ, slow, cold, fast and hot (same command, schematic), against the headroom row's 50 mV. The bench leaves out diode-connected devices, switches gated by the code bits or the enable, and the clamp's pull-up, which sits in triode wherever the clamp is idle.
+
+## MP1 servo loop after the repair
+
+With the servo driving the new PMOS straight, the MP1 loop had 28.1 degrees at typ and 19.5 degrees at fast (`signoff sim signoff/sickle.toml servo --corner typ,fast`, extracted core). A 20 kohm source resistor on the PMOS gave 50.5 and 39.1 degrees. The servo loads' mirror pole came next, and 12 um by 1 um loads gave 59.5 and 48.5 degrees. A 40 kohm source resistor gave 67.8 and 58.3 degrees but left the servo output in triode at cold, with I(MP1) at 3.76 mA. The loop now has 10 kohm and 13.8 pF at the servo output (two capacitors), and the worst of the three loops is 63.4 degrees at fast, against 61.0 degrees before the repair.
+
+## Standby current through a servo input
+
+The first power-down pulled every gate to its off rail and stopped both mirrors, and the supply bench read 0.74 uA at typical against the 1 uA row. The PMOS mirror's leakage (725 um at xmp4) lifted the MN1 replica's drain towards vdd, which turned on the servo's input pair, and about 68 nA ran through its load into the gate pull-down. The three replica drains are now pulled to vss with `en` low, and typical standby fell to about 0.3 uA.
+
+## Wake-up of 5.7 us at cold
+
+With `en` low, `gt` sits at vdd and `x` near 0.1 V, so CC2 (13.5 pF) swings about 1 V when the bias wakes, and `gt` settled behind its 20 kohm gate resistor with a time constant near 0.75 us. The wake time read 5.73 us at cold against the 5 us row. MP2's gate resistor is now 10 kohm, which moves its high-pass corner with CC2 to 1.2 MHz and adds no noise that the noise bench resolves. The wake time fell to 2.8 us at cold and 1.9 us at typical, and the clamp's pull-up was raised from 5 to 10 uA so that `gf` does not lag. The slow_gate_resistor fault now types xrgt at 100 kohm in place of 10 kohm.
+
+## IM3 slope outside its range at cold
+
+At -30 and -25 dBm a tone, the upper level drove `out` past MN4's saturation edge at cold. The IM3 slope read 3.56 on the schematic, outside the bench's 2.5 to 3.5 check, so the IIP3 row had no value on the schematic at cold. The levels are now -40 and -35 dBm. At -40 dBm the IM3 at `out` is about 4 uV, below the solver's voltage tolerance, so the floor was checked by varying the step and reltol (schematic, cold, code 5, a copy of the bench).
+
+| Step | reltol | Steps | IM3 at -40 dBm (dBm) | IM3 at -35 dBm (dBm) |
+|---|---|---|---|---|
+| 10 ps | 1e-4 | even | -97.91 | -82.68 |
+| 5 ps | 1e-4 | even | -97.75 | -82.38 |
+| 5 ps | 1e-5 | even | -97.65 | -82.39 |
+| 10 ps | 1e-5 | cut unevenly | -101.22 | -83.79 |
+| 10 ps | 1e-6 | cut unevenly | -100.35 | -82.41 |
+
+With even steps IM3 agrees within 0.3 dB, so the bench keeps 10 ps at the configured reltol. Where the solver cuts steps unevenly, IM3 at -40 dBm moves by up to 3.3 dB and the empty-frequency probes do not show it, so the bench now fails a run in which more than 2% of the steps in the window were cut below 9 ps. A run at -50 dBm gives IM3 2 dB off the cubic extrapolation of the -40 dBm figure, so the floor lies about 30 dB under the measured IM3. A 10 ns settle left the IM3 only 16 to 18 dB above the probes at typ, fast and hot on the schematic, short of the bench's 20 dB, because the probes sit in the tones' slow start. The bench now settles for 30 ns, which moved IIP3 by 0.13 dB or less.
+
+## Model row that could not fail
+
+The model's gm was fitted as the transistors' short-circuit current at `x` over the model's own gate voltage, so at the picked code and 2.44 GHz the model gave the transistors' gain whatever its input network did, and the row read 0.0044 dB at every corner. The input network is now fitted over all eight codes from the transistors' own gate voltage, split into the series part from `rfin` to `g` (one R, L and C, within 0.3%) and the shunt part at `g` (the bank in parallel with one series R, L and C, within 0.2 to 0.9% rms). The old form at the gate could not fit it, since the gate's capacitance falls from 0.77 to 0.64 pF over 2.0 to 3.2 GHz at code 4, which would need a negative inductance. Each stage is fitted as one pole over 1.6 to 3.2 GHz from its own run. The product of the transistors' own block responses equals the whole amplifier's gain to 0.0000 dB at all five corners, so the row measures the error of the model's forms alone, 0.001 to 0.029 dB before the bias repair (`signoff sim signoff/sickle.toml model --corner typ,slow,cold,fast,hot`, extracted core). The planted model_tia_pole fault, which drops the transresistance pole, reads 2.40 dB at typ and 2.12 dB at hot on a patched copy.
+
+## Operating point solved again for every analysis
+
+Every ngspice analysis solves the operating point from scratch, and on the extracted amplifier each solve needs gmin stepping, about 3.3 s of CPU. The sparam sweep deck made 17 such solves, about 56 of its 67 s. Each bench now solves `.op` once, checks it, writes the node voltages with `wrnodev`, and hands the amplifier's nodes to its later decks as `.nodeset` lines. Every deck still checks its own operating point. On the extracted core at typ (before the bias repair) the figures were unchanged to six digits and the CPU of a run fell from 66 to 25 s for sparam and from 48 to 17 s for noise. A mismatch sample of the sparam bench now runs the operating point, the trim points and the gain only, since gain_mismatch reads nothing else (about 16 s in place of 75 s).
+
+The tran bench also moved from a 2 ps to a 4 ps step and from 25 to 12 periods in its fit, which the bench had declined earlier for its 0.012 dB step error. The CPU that the quadrature mixer will need outweighs it now, and the error makes the gain read low, not high. At typ the gain went from 14.0422 to 14.0282 dB and the run from 288 to 121 s of CPU. The 10 ns wait after the tone starts stays, because the gain rings with a period near 2 ns for about 10 ns (a 5 ns wait moved it 0.016 dB).
+
+## Input impedance predicted at the wrong Lg
+
+The sizing script solved Lg for a code-4 resonance at 2.44 GHz (6.35 nH) and predicted every code at that value, while the amplifier is built with 6.0 nH. Its claimed 1.5% agreement compared two different inductors. The script now reads Lg from ip/lna_top.sp and evaluates every code there, and prints the solved value beside it. At the drawn Lg the prediction reads 1.8 to 5.1% high on resonance and 8 to 10% low on Re(Zin) (the comparison is in the datasheet).
+## Gain of 12.41 dB at the hot corner
+
+The hot corner (ff, 1.08 V, 85 C, passives bcs) gave 12.41 dB on the extracted core with Rf at 1.52 um (210 ohm at typical, 193 ohm there). At 85 C the stage-1 gm/ID falls, and the bcs rppd takes 8% off Rf. Rf was lengthened to 1.78 um: 241 ohm at typical and 221 ohm at hot (`.op` of the two bodies in the kit's rppd model). `signoff sim signoff/sickle.toml sparam --corner hot,typ` on the extracted core then gave 13.09 dB at hot and 14.47 dB at typical (12.41 and 13.85 dB before). DRC and LVS of the drawn core stayed clean (`signoff run signoff/core.toml`). The DC level of `y` does not move, because no DC current flows in Rf. The two Rf faults were retyped for the new length (0.78 um for rf_short, about 124 ohm).
+
+## NF stretch at the slow and hot corners
+
+The noise bench on the extracted core (`signoff sim signoff/sickle.toml noise --corner hot,slow`), before the bias repairs:
+
+| Attempt | Change | NF at hot (dB) | NF at slow (dB) | Taken |
+|---|---|---|---|---|
+| 0 | Rf 1.52 um (210 ohm) | 3.91 | 3.55 | |
+| 1 | Rf 1.78 um (241 ohm) | 3.72 | 3.42 | yes |
+| 2 | Rf 2.10 um (about 280 ohm) | 3.56 | | no: a further 1 dB of gain at every corner costs IIP3, and hot still misses |
+| 3 | Rf 1.78 um, stage-1 current 10% higher (replica feeds scaled) | 3.65 | | no: 0.58 mW more at typical leaves under 0.05 mW of the power row |
+
+The stretch is met at slow after attempt 1 and missed at hot. At 85 C the channel noise of stage 1 grows with temperature while its gm falls, and the Q = 10 gate inductor (9.2 ohm in series with the 50 ohm source) adds about 0.7 dB that no sizing inside the core removes. Attempts 2 and 3 show that neither lever closes the last 0.2 dB within the power and IIP3 budgets. The row gates nothing and stays printed as missed at hot.
