@@ -27,8 +27,8 @@ tables: $(VENV)
 # Datasheet plots: S11 per code at typical, gain and NF at every corner, on the extracted core
 PLOT_RUNS := build/plots
 plots: $(VENV) layout model
-	signoff sim signoff/sickle.toml sparam --corner typ,slow,cold,fast --samples 0 --out $(PLOT_RUNS)/sparam
-	signoff sim signoff/sickle.toml noise --corner typ,slow,cold,fast --samples 0 --out $(PLOT_RUNS)/noise
+	signoff sim signoff/sickle.toml sparam --corner typ,slow,cold,fast,hot --samples 0 --out $(PLOT_RUNS)/sparam
+	signoff sim signoff/sickle.toml noise --corner typ,slow,cold,fast,hot --samples 0 --out $(PLOT_RUNS)/noise
 	$(PYTHON) -m sickle.plots $(PLOT_RUNS)
 
 # Touchstone files of the extracted amplifier per corner and trim code, in build/views/

@@ -16,8 +16,8 @@ from sickle.raw import RawFileError, read_raw
 
 RUNS = Path("build/plots")
 OUT = Path("doc/plots")
-CORNERS = ("typ", "slow", "cold", "fast")
-CORNER_NAMES = {"typ": "typical", "slow": "slow", "cold": "cold", "fast": "fast"}
+CORNERS = ("typ", "slow", "cold", "fast", "hot")
+CORNER_NAMES = {"typ": "typical", "slow": "slow", "cold": "cold", "fast": "fast", "hot": "hot"}
 
 
 def run_folder(runs, bench_name, corner):
@@ -91,7 +91,7 @@ def gain_nf_plot(runs):
         axis.axhline(limit, color="k", linewidth=0.8, linestyle="--")
         axis.set(ylabel=name)
         axis.grid(alpha=0.3)
-    gain_axis.set_title(f"Gain and NF at the picked code, four corners, {kind}", fontsize=10)
+    gain_axis.set_title(f"Gain and NF at the picked code, five corners, {kind}", fontsize=10)
     gain_axis.legend(fontsize=7)
     nf_axis.set(xlabel="frequency (GHz)")
     figure.tight_layout()
@@ -106,7 +106,7 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     print("plotting S11 per code", flush=True)
     s11_plot(args.runs)
-    print("plotting gain and NF at four corners", flush=True)
+    print("plotting gain and NF at five corners", flush=True)
     gain_nf_plot(args.runs)
     print(f"wrote {OUT / 's11_codes.png'} and {OUT / 'gain_nf.png'}", flush=True)
 
