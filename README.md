@@ -23,6 +23,26 @@ sickle-front is a 2.4 GHz low-noise amplifier for the receiver of a wearable pat
 
 ## Results
 
+The amplifier now has a hot corner (ff, 1.08 V, 85 C, passives bcs), an output clamp in the bias, repaired servo outputs, power-down on `en`, and Rf at 241 ohm. One `signoff run signoff/sickle.toml` on that design (extracted core, five corners) gave the worst case of each row below. The model row had no value at cold in that run, because the model bench stopped on a standby current of -0.021 uA (solver tolerance), which the bench now reads as zero. A rerun of the model bench alone at cold then gave a gain error of 0.014 dB (`signoff sim signoff/sickle.toml model --corner cold`). The per-corner table further down predates these changes and has not been rerun yet.
+
+| Row | Limit | Worst, extracted core | Where |
+|---|---|---|---|
+| Voltage gain, 2.40 to 2.48 GHz (dB) | 12 or more | 13.01 | hot |
+| Gain under mismatch, 10 samples at typ, cold and hot (dB) | 12 or more | 13.00 | hot, sample 6 |
+| NF (dB) | 4.5 or less | 3.76 | hot |
+| NF stretch (dB) | 3.5 or less | 3.76, missed | hot |
+| S11 after trim (dB) | -9 or less | -19.3 | fast |
+| Trim shift up and down at typical (%) | 5 or more | 16.4 and 7.45 | typ |
+| Rollett K, \|delta\| | above 1, below 1 | 51.2, 0.446 | fast, slow |
+| IIP3 at -40 and -35 dBm a tone (dBm) | -10 or more | -3.41 | cold |
+| Transient gain (dB) | 12 or more | 13.19 (14.60 at typ) | hot |
+| Supply power at typical (mW) | 13 or less | 12.48 | typ |
+| Start-up (us) | 10 or less | 2.38 | cold |
+| Transresistance and servo loop phase margins (deg) | 45 or more | 92.9 and 63.4 | fast |
+| Headroom, least VDS - VDSAT, schematic netlists (mV) | 50 or more | 69.8 | slow |
+| Standby current with `en` low, reference not counted (uA) | 1 or less at typ, 20 or less | 0.381 at typ, 5.03 | typ, hot |
+| Wake-up from `en` rising (us) | 5 or less | 2.84 | cold |
+
 Each row has a schematic column (S) and an extracted column (E) at each corner. The extracted figures come from `signoff run signoff/sickle.toml`, which simulates lna_core from its extracted layout (Magic, capacitance only) and the bias and the three inductors from their SPICE netlists. The schematic figures come from `signoff sim signoff/sickle.toml sparam noise tran ip3 supply loop servo --schematic`, the same benches on the hand-written netlists of the core. The schematic has no wire loads, and Lg is set for the drawn core's gate node, so on the schematic the input resonance sits higher and the trim picks code 5 or 6 where the extracted core takes code 3 or 4. Every whole-circuit figure is taken at the trim code that the bench picks at that corner. In the extracted run the tran and supply benches load that code into the trim register at transistor level over its serial port; the schematic run was made before the register went in, with the code bits driven from ideal sources through 1 kohm. The datasheet adds the model's column.
 
 | Row | Limit | typ S | typ E | slow S | slow E | cold S | cold E | fast S | fast E | Status |
