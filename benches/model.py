@@ -329,11 +329,13 @@ def main():
     params["idd_off"] = max(off_current, 0.0)
     params["vout_off"] = off_level
 
-    # Fit the input noise from the transistors' output noise, with the model's own gain
+    # Fit the input noise so that the model's input-referred noise equals the transistors' at the
+    # centre: the feedback noise is referred through the model's own gain, so that the fit holds
+    # (and the model's NF matches) whatever error the model's gain has; the gain row judges that
     params["vn"] = 0.0
     _, quiet_ac, _ = model_run(code, params)
     model_gain = abs(at_centre(quiet_ac, "v(out)") / at_centre(quiet_ac, "v(emf)"))
-    out_noise = at_centre(top_noise, "inoise_spectrum") * abs(at_centre(top_ac, "v(out)") / at_centre(top_ac, "v(emf)"))
+    out_noise = at_centre(top_noise, "inoise_spectrum") * model_gain
     temp_c = float(spice.environment("SIGNOFF_TEMP"))
     chain = abs(model_fit.one_pole_response(f_centre, params["rt"], params["ft"])
                 * model_fit.one_pole_response(f_centre, params["af"], params["fo"]))

@@ -5,17 +5,20 @@ import concurrent.futures
 from sickle import bench, nodeset, serial, settle, spice
 from sickle.raw import read_raw
 
-RAMP_S = 1e-6
-FINE_STOP_S = 2e-6
-IDLE_WINDOW_S = (18e-6, 20e-6)
+# A 200 ns ramp, harder on start-up than a slow one, since less of the settling happens under it;
+# start-up is timed from its end, and judged up to SLEEP_S against the value there, which lies
+# well past the start-up row's 10 us so that a node still drifting at 10 us reads as late
+RAMP_S = 0.2e-6
+FINE_STOP_S = RAMP_S + 1e-6
+IDLE_WINDOW_S = (12e-6, 14e-6)
 SETTLE_VOLTS = 1e-3
 
 # Power-down: en falls after the idle window, the standby current is averaged once the bias has
 # discharged, then en rises and the nodes settle again
-SLEEP_S = 20e-6
-STANDBY_WINDOW_S = (23e-6, 26e-6)
-WAKE_S = 26e-6
-STOP_S = 34e-6
+SLEEP_S = 14e-6
+STANDBY_WINDOW_S = (17e-6, 20e-6)
+WAKE_S = 20e-6
+STOP_S = 28e-6
 EN_EDGE_S = 2e-9
 
 # Load the code right after the ramp, on a 100 MHz serial clock that the 200 ps step resolves

@@ -257,3 +257,11 @@ The noise bench on the extracted core (`signoff sim signoff/sickle.toml noise --
 | 3 | Rf 1.78 um, stage-1 current 10% higher (replica feeds scaled) | 3.65 | | no: 0.58 mW more at typical leaves under 0.05 mW of the power row |
 
 The stretch is met at slow after attempt 1 and missed at hot. At 85 C the channel noise of stage 1 grows with temperature while its gm falls, and the Q = 10 gate inductor (9.2 ohm in series with the 50 ohm source) adds about 0.7 dB that no sizing inside the core removes. Attempts 2 and 3 show that neither lever closes the last 0.2 dB within the power and IIP3 budgets. The row gates nothing and stays printed as missed at hot.
+
+## Model bench stopped by the model fault it should catch
+
+The planted model_tia_pole fault (the transresistance pole dropped from the model) made the model's gain about 3 dB too high at 2.44 GHz. The noise fit then took the transistors' output noise over the model's larger gain, found less than the source's own noise, and stopped the bench, so the faults check read no value at any corner and could not count it as caught. The fit now sets the model's input noise so that its input-referred noise equals the transistors' at 2.44 GHz, with Rf's noise referred through the model's own gain; the gain error stays the model row's to judge. At typ on the extracted core (`signoff sim signoff/sickle.toml model --corner typ`) the clean model reads 0.0217 dB of gain error, NF 2.814 dB against the transistors' 2.804 dB, and on a copy with the fault 3.120 dB, which the row's 1 dB catches.
+
+## Supply bench time in the faults check
+
+The faults check runs the slow_gate_resistor copy's supply bench at five corners one after another, each about 224 s of wall time (402 s of CPU at typ) with its 2 us fine run and 34 us long run side by side, about 19 minutes in all. The ramp is now 200 ns in place of 1 us, the fine run covers the ramp and 1 us after it, and the idle, standby and wake-up steps move 6 us earlier (sleep at 14 us, stop at 28 us). A faster ramp is the harder case for start-up, since less settling happens under it; the start-up window still reaches 14 us, past the row's 10 us, so that a node still drifting at 10 us reads as late. On the extracted core (`signoff sim signoff/sickle.toml supply --corner typ,slow,cold,fast,hot`) start-up went from 1.46 to 1.76 us at typ and from 2.38 to 2.61 us at cold, the worst corner; power, standby current and wake-up were unchanged to four digits. The five corners took 1728 s of CPU in place of about 2010 s. A tighter step cap was tried on the long run (20 ns in place of 5 ns): it halved that run, but gear integration at 20 ns damps a 200 MHz mode and could hide wake-up ringing, so it was not taken.
