@@ -24,7 +24,7 @@ def sweep_codes(nodesets, full=True):
         control += bench.alter_code(code)
         if full:
             control += [WIDE, f"write wide_{code}.raw S_1_1 S_1_2 S_2_1 S_2_2", "destroy"]
-            control += [NARROW, f"write narrow_{code}.raw S_1_1", "destroy"]
+            control += [NARROW, f"write narrow_{code}.raw S_1_1 S_1_2 S_2_1 S_2_2", "destroy"]
         else:
             control += [TRIM, f"write trim_{code}.raw S_1_1", "destroy"]
     control += [".endc", ".end"]

@@ -35,23 +35,23 @@ module sickle_lna(rfin, out, en, b2, b1, b0, cres, vdd, vss);
     // Transadmittance stage, transresistance stage and follower
     parameter real gm = 51.52e-3 from (0:inf);
     parameter real fg = 1.704e9 from (0:inf);
-    parameter real vip3 = 0.2687 from (0:inf);
+    parameter real vip3 = 0.2691 from (0:inf);
     parameter real rt = 210.5 from (0:inf);
     parameter real ft = 2.368e9 from (0:inf);
-    parameter real af = 0.6812 from (0:inf);
-    parameter real fo = 13.61e9 from (0:inf);
+    parameter real af = 0.6815 from (0:inf);
+    parameter real fo = 13.64e9 from (0:inf);
     parameter real rout = 1 from (0:inf);
-    parameter real vout_dc = 0.522;
+    parameter real vout_dc = 0.5314;
     parameter real vdd_nom = 1.2 from (0:inf);
-    parameter real idd = 10.29e-3 from [0:inf);
+    parameter real idd = 10.30e-3 from [0:inf);
 
     // Standby: supply current, gain as a share of the enabled gain, and output level
-    parameter real idd_off = 30.3e-9 from [0:inf);
-    parameter real a_off = 0.00917 from [0:1];
+    parameter real idd_off = 90.2e-9 from [0:inf);
+    parameter real a_off = 0.00916 from [0:1];
     parameter real vout_off = 0.0;
 
     // Input noise voltage and feedback resistor
-    parameter real vn = 0.7929e-9 from [0:inf);
+    parameter real vn = 0.7963e-9 from [0:inf);
     parameter real rf = 241 from (0:inf);
 
     real vsup, h2, h1, h0, on, cg, ix;

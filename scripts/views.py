@@ -17,6 +17,7 @@ CODES = range(8)
 OUT = Path("build/views")
 RUNS = OUT / "runs"
 SPAN_HZ = (1e8, 1e10)
+BAND_HZ = (2.40e9, 2.48e9)
 
 
 def say(text):
@@ -50,10 +51,16 @@ def write_corner(corner):
 
     written = []
     for code in CODES:
-        net = touchstone.read_two_port(folder / f"wide_{code}.raw")
-        low, high = net.f[0], net.f[-1]
+        wide = touchstone.read_two_port(folder / f"wide_{code}.raw")
+        low, high = wide.f[0], wide.f[-1]
         if abs(low - SPAN_HZ[0]) > 1 or abs(high - SPAN_HZ[1]) > 1:
             raise touchstone.ViewError(f"{folder}: wide_{code}.raw spans {low:g} to {high:g} Hz")
+
+        # The 10 MHz steps of the narrow sweep around the band, in the wide sweep's 25 points a decade
+        narrow = touchstone.read_two_port(folder / f"narrow_{code}.raw")
+        if narrow.f[0] > BAND_HZ[0] or narrow.f[-1] < BAND_HZ[1]:
+            raise touchstone.ViewError(f"{folder}: narrow_{code}.raw does not cover the band")
+        net = touchstone.merge_sweeps(wide, narrow)
         view = touchstone.deembed_blocks(net)
         path = ROOT / OUT / f"lna_{corner}_code{code}.s2p"
         touchstone.write_view(view, path, touchstone.header_lines(conditions, code, deembedded=True))

@@ -29,6 +29,18 @@ def read_two_port(path):
     return rf.network(raw.scale, *(raw[name] for name in names))
 
 
+def merge_sweeps(wide, narrow):
+    """One two-port on the union of two sweeps' frequencies; a frequency in both is taken from the narrow one."""
+    if wide.nports != 2 or narrow.nports != 2:
+        raise ViewError("both sweeps must be two-ports")
+    keep = ~np.isin(np.round(wide.f), np.round(narrow.f))
+    freq = np.concatenate([wide.f[keep], narrow.f])
+    s = np.concatenate([wide.s[keep], narrow.s])
+    order = np.argsort(freq)
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq[order], unit="hz"), s=s[order],
+                        z0=wide.z0[0, 0].real)
+
+
 def series_capacitor(frequency, farads, z0=rf.REFERENCE_OHMS):
     if farads <= 0:
         raise ViewError("a series capacitor needs a positive value")

@@ -147,3 +147,25 @@ def test_view_must_be_a_two_port(tmp_path):
                             z0=rf.REFERENCE_OHMS)
     with pytest.raises(touchstone.ViewError, match="two-port"):
         touchstone.write_view(one_port, tmp_path / "one.s2p", ["x"])
+
+
+def two_port(freq, s11):
+    """A two-port whose S11 is the given value at every frequency and whose other terms are zero."""
+    s = np.zeros((len(freq), 2, 2), dtype=complex)
+    s[:, 0, 0] = s11
+    return skrf.Network(frequency=skrf.Frequency.from_f(np.asarray(freq, dtype=float), unit="hz"), s=s, z0=50)
+
+
+def test_merged_sweeps_take_the_narrow_points_in_order():
+    wide = two_port([1e8, 1e9, 2.4e9, 1e10], 0.1)
+    narrow = two_port([2.3e9, 2.4e9, 2.5e9], 0.2)
+    merged = touchstone.merge_sweeps(wide, narrow)
+    assert list(merged.f) == [1e8, 1e9, 2.3e9, 2.4e9, 2.5e9, 1e10]
+    assert list(merged.s[:, 0, 0].real) == [0.1, 0.1, 0.2, 0.2, 0.2, 0.1]
+
+
+def test_merging_a_one_port_fails():
+    wide = two_port([1e8, 1e10], 0.1)
+    one = skrf.Network(frequency=skrf.Frequency.from_f([1e9, 2e9], unit="hz"), s=np.zeros((2, 1, 1)), z0=50)
+    with pytest.raises(touchstone.ViewError):
+        touchstone.merge_sweeps(wide, one)
