@@ -4,7 +4,7 @@ VENV := .venv/ready
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 PYTHON := $(CURDIR)/.venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MAIN_BENCHES := sparam noise tran ip3 supply loop servo model logic flow
+MAIN_BENCHES := sparam noise tran ip3 supply headroom loop servo model logic flow
 
 .PHONY: all typ sizing tables plots views layout model model-curves logic flow trim-netlist rules crossings test pytest signoff pending clean
 

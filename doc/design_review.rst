@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. A second review of the plan and the specification followed, again by reading alone. Each finding below names the failing case, how serious it is, what the design does about it, and the test or run that now covers it. The review of the first cut (C1 to C7) was read from its netlists, benches and logs. Runs are ``signoff run signoff/sickle.toml``, which simulates the core from its extracted layout, unless a line says otherwise.
+The plan was reviewed before any circuit existed, by reading and hand calculation. A second review of the plan and the specification followed, again by reading alone. Each finding below names the failing case, how serious it is, what the design does about it, and the test or run that now covers it. The review of the first cut (C1 to C7) was read from its netlists, benches and logs. The review of the signed-off amplifier (D1 to D6) and the review of the plan for power-down and the mixer (M1 to M9) came next; M4 and M9 concern the amplifier and stand here, and M1 to M3 and M5 to M8 belong to the mixer, which is not built yet. The figures in rows R1 to C7 come from the runs of the design at that time; the current figures are in the README and the datasheet. Runs are ``signoff run signoff/sickle.toml``, which simulates the core from its extracted layout, unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -98,12 +98,53 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - One copy of the limits in sickle/bench.py; the decks print ``op_*`` figures and benches/op_check.py judges them after each run. The crossing run stopped at V(x) = 0.450 V with MN2 at 240 um; MN2 was cut to 100 um with 62 uA in its reference (design notes, V(x) under 0.5 V at fast transistors, 1.08 V and 85 C).
      - ``make crossings``, extracted core, ff at 1.08 V and 85 C: V(x) 0.531 V, every bench ran and every row was met.
 
+   * - D1
+     - The follower's gate was tied to vdd through 20 kohm, so ``out`` followed the supply: 0.726 V at ff, 1.32 V, 85 C against the operating-point window of 0.35 to 0.70 V, where every bench stopped (``signoff sim signoff/sickle.toml sparam --corner fast --at temp=85``).
+     - serious
+     - A clamp from above in the bias: a one-finger replica of MN3 at MN3's current density copies ``out``, and a comparator pulls the follower's bias node down once the copy reaches the x reference; below that level ``gf`` stays at vdd, so the low corners keep their level. The expected ``out`` at the five corners and five further points is in the design notes (Output level followed the supply): 0.384 V at cold is the lowest (34 mV inside the window) and 0.587 V at ss, 1.32 V, 85 C the highest. The crossings gained fast_hot_high (ff, 1.32 V, 85 C) and typ_hot_high (tt, 1.32 V, 85 C), each running sparam, noise, ip3, loop, supply and servo.
+     - The operating-point check of every bench at every corner, which stops a run whose V(out) leaves 0.35 to 0.70 V; ``make crossings`` (doc/crossings.md) at the two new points. ``make crossings`` on the extracted core: every bench ran at both new points and every row was met, with V(out) 0.531 V at fast_hot_high and 0.572 V at typ_hot_high (loop bench's operating point), gain 13.46 and 13.52 dB and IIP3 1.11 and 1.05 dBm.
+   * - D2
+     - The ip3 bench's upper level (-25 dBm a tone) swung ``out`` past MN4's saturation edge at cold, so the IM3 slope read 3.56 on the schematic and the row had no value there.
+     - serious
+     - Tones at -40 and -35 dBm a tone, a 30 ns settle, and a check that fails a run in which more than 2% of the window's steps were cut below 9 ps, since uneven steps moved IM3 at -40 dBm by up to 3.3 dB (design notes, IM3 slope outside its range at cold). The clamp of D1 gives MN4 its room back.
+     - ip3 at every corner on the extracted core (CI) and on the schematic (``signoff sim signoff/sickle.toml ip3 --schematic --corner typ,slow,cold,fast,hot``), each with a value. Extracted core (``signoff run signoff/sickle.toml``, commit f45c13f): -0.40, -2.46, -3.41, 0.21 and -0.19 dBm at typ, slow, cold, fast and hot, IM3 slope 3.00 to 3.06. Schematic: -0.70, -3.21, -3.92, 0.06 and -0.88 dBm, IM3 slope 3.01 to 3.05; every corner has a value.
+   * - D3
+     - The MP1 servo's output device sat in triode at cold (VDS 72 mV against VDSAT 139 mV), the cascode xms1c had 19.5 mV of VDS against 128 mV of VDSAT, and the servo tails sat slightly in triode at hot.
+     - serious
+     - The MP1 servo drives a PMOS (5 uA, 10 kohm in its source) mirrored 1:8 into a 40 uA sink that pulls on a diode-connected MP1 finger; the MP2 servo drives the same sink and diode form. xms1c stays, with its room made by a 90 um by 3 um mirror diode and a 1 um PMOS mirror; removing it would let I(MN1) move 5 to 9% over the supply range (design notes, Bias devices in triode). A headroom bench prints the least VDS - VDSAT over every device that must be saturated, from the kit's ``vdss``.
+     - The headroom row (50 mV or more) at every corner, on the schematic netlists, since the capacitance-only extraction leaves DC unchanged. Least margin of 53 devices: 123.7, 69.8, 80.2, 109.6 and 77.8 mV at typ, slow, cold, fast and hot (``signoff run signoff/sickle.toml``, commit f45c13f). The servo row at every corner: the worst of the three loops is 69.8, 71.8, 66.8, 63.4 and 66.5 degrees at the same corners, extracted core.
+   * - D4
+     - The model row could not fail: gm was fitted against the model's own gate voltage, so at the picked code and 2.44 GHz the model gave the transistors' gain whatever its input network (0.0044 dB at every corner).
+     - serious
+     - The input network is fitted over all eight codes from the transistors' own gate voltage; each stage is fitted as one pole from its own block run; the composed model is compared with the whole transistor amplifier over the band. The noise fit matches the transistors' input-referred noise, so that a model whose gain is wrong still runs to the gain row (design notes, Model row that could not fail; Model bench stopped by the model fault it should catch).
+     - The model row at every corner; the planted fault model_tia_pole (the transresistance stage's pole dropped) in the faults check. The model row reads 0.022, 0.039, 0.014, 0.008 and 0.017 dB at typ, slow, cold, fast and hot, and the faults check catches model_tia_pole at 2.55 to 3.78 dB (same run).
+   * - D5
+     - The predicted resonance and Re(Zin) per code were computed at Lg = 6.35 nH and compared with the amplifier built at 6.0 nH.
+     - minor
+     - ``make sizing`` reads Lg from ip/lna_top.sp and evaluates every code there, printing the solved Lg beside it.
+     - ``make sizing`` and the table below. At the drawn Lg the prediction reads 2.0 to 5.2% high on resonance and 8.9 to 11.3% low on Re(Zin) at codes 0, 4 and 7.
+   * - D6
+     - The least gain (12.41 dB) and highest NF (3.91 dB) of any case sat at ff, 1.08 V, 85 C with bcs passives, which CI never ran.
+     - serious
+     - The lock's fifth corner, hot (ff, 1.08 V, 85 C, passives bcs), in both limits files. Rf was lengthened from 1.52 to 1.78 um (241 ohm at typical, 221 ohm at hot), which gave 13.09 dB at hot in place of 12.41 dB (design notes, Gain of 12.41 dB at the hot corner).
+     - Every row at the hot corner in CI. At hot the sign-off run (commit f45c13f) gives the least gain of any corner, 13.01 dB, with NF 3.76 dB, S11 -23.4 dB, IIP3 -0.19 dBm, transient gain 13.19 dB, start-up 1.03 us, standby 5.03 uA and wake-up 1.17 us; every row is met there, and the NF stretch is missed.
+   * - M4
+     - A servo that centres ``out`` at 0.5 V would need MN3's gate at 1.21 V at cold, above the 1.08 V supply.
+     - serious
+     - The clamp from above of D1; no servo centres ``out``.
+     - As D1: the operating-point check at every corner and crossing, with V(out) 0.384 V at cold, where the clamp is idle.
+   * - M9
+     - The hot corner has the least gain margin, but mismatch ran at typical and cold only.
+     - minor
+     - gain_mismatch runs its ten samples at hot too (locked).
+     - gain_mismatch at typ, cold and hot. Ten samples at hot give 13.00 to 13.17 dB (14.40 to 14.57 at typ, 14.97 to 15.13 at cold); all 30 samples ran (same run).
+
 Predicted against simulated input impedance
 -------------------------------------------
 
 The table compares the sizing script's prediction with the sparam bench at typical on the extracted core. The resonance is the Im(Zin) = 0 crossing at ``rfin`` with the pad capacitance, and Re(Zin) is taken at that frequency.
 
-The prediction is from ``make sizing`` (typical, full small-signal network of the input, with Zx from an ``.ac`` of the transresistance stage and the wire loads of ``g``, ``gp`` and ``x`` taken from the drawn core's extraction: 76, 62 and 123 fF). The sizing solves Lg for 2.440 GHz at code 4 and asks 6.35 nH; the drawn design holds 6.0 nH, so the simulated resonances sit slightly higher for that reason too. The two reference columns are the two-branch form and the specification's equation, which need w gm Ls much less than 1 and here, at 2.3, are far off. The simulation is the sparam bench at typical (``signoff run signoff/sickle.toml``, extracted core). Both agree within the 2% and 10% of the review's fix.
+The prediction is from ``make sizing`` (typical, full small-signal network of the input, with Zx from an ``.ac`` of the transresistance stage and the wire loads of ``g``, ``gp`` and ``x`` taken from the drawn core's extraction: 76, 62 and 123 fF), evaluated at the drawn Lg of 6.0 nH (finding D5); the script also solves the Lg that would put code 4 at 2.44 GHz, 6.366 nH, and prints it beside. The two reference columns are the two-branch form and the specification's equation, which need w gm Ls much less than 1 and here, at 2.26, are far off. The simulation is the sparam bench at typical in ``signoff run signoff/sickle.toml`` (commit f45c13f, extracted core). At the drawn Lg the prediction reads 2.0 to 5.2% high on resonance and 8.9 to 11.3% low on Re(Zin), outside the 2% and 10% of the first review's fix at codes 0 and 4 on resonance and at code 0 on Re(Zin); which part of the extracted core the network misses was not isolated by a run. The trim takes up the resonance error, and S11 after trim is -19.3 dB or better at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -116,25 +157,25 @@ The prediction is from ``make sizing`` (typical, full small-signal network of th
      - Re(Zin), two-branch form (ohm)
      - Re(Zin), specification's equation (ohm)
    * - 0
-     - 2.885
-     - 2.851 (+1.2%)
-     - 58.4
-     - 62.7 (-6.9%)
-     - 48.1
-     - 167.2
+     - 3.006
+     - 2.856 (+5.2%)
+     - 57.4
+     - 64.6 (-11.3%)
+     - 47.3
+     - 166.6
    * - 4
-     - 2.440
-     - 2.453 (-0.5%)
-     - 40.3
-     - 42.3 (-4.9%)
-     - 36.4
-     - 138.6
+     - 2.528
+     - 2.453 (+3.1%)
+     - 39.6
+     - 43.6 (-9.2%)
+     - 35.8
+     - 138.1
    * - 7
-     - 2.239
-     - 2.272 (-1.5%)
-     - 33.0
-     - 34.5 (-4.6%)
-     - 30.9
-     - 122.2
+     - 2.315
+     - 2.270 (+2.0%)
+     - 32.4
+     - 35.5 (-8.9%)
+     - 30.3
+     - 121.7
 
 The percentages give the prediction's error against the simulation.

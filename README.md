@@ -1,29 +1,30 @@
 # sickle-front
 
-sickle-front is a 2.4 GHz low-noise amplifier for the receiver of a wearable patch radio, on IHP SG13G2 with sg13_lv devices at 1.2 V. An NMOS and a PMOS in parallel form the transadmittance stage, each with its own source inductor, behind a series gate inductor. A shunt-feedback transresistance stage and a source follower drive the passive mixer's switch input. A 3-bit capacitor bank on the gate node trims the input match, set by a small trim register with a three-wire serial port, and a replica bias sets both halves from the 100 uA reference. The core (inverter stage, trim bank, transresistance stage, follower and their capacitors) is drawn as one cell, and every row of the specification is simulated on its extraction. A Verilog-A model of the whole amplifier, fitted at each corner, stands in for the transistors in system simulation. The datasheet, `doc/datasheet.md`, is the user guide.
+sickle-front is a 2.4 GHz low-noise amplifier for the receiver of a wearable patch radio, on IHP SG13G2 with sg13_lv devices at 1.2 V. An NMOS and a PMOS in parallel form the transadmittance stage, each with its own source inductor, behind a series gate inductor. A shunt-feedback transresistance stage and a source follower drive the passive mixer's switch input. A 3-bit capacitor bank on the gate node trims the input match, set by a small trim register with a three-wire serial port, and a replica bias sets both halves from the 100 uA reference, clamps the output level from above, and powers the amplifier down when `en` is low. The core (inverter stage, trim bank, transresistance stage, follower and their capacitors) is drawn as one cell, and every row of the specification is simulated on its extraction. A Verilog-A model of the whole amplifier, fitted at each corner, and Touchstone files per corner and trim code stand in for the transistors in system simulation. The datasheet, `doc/datasheet.md`, is the user guide.
 
 ```
  50 ohm      rfin         rf          g
  source --+---- Lg ---+-- CB --+------+------------------------+
           |  6.0 nH            |      |                        |
         100 fF           trim bank   CC1 -- gp               20 kohm rhigh -- replica bias
-        pad+ESD          (b2 b1 b0)    |                          (servoed replicas of MN1, MP1, MP2)
-                               |       |
+        pad+ESD          (b2 b1 b0)    |                          (servoed replicas of MN1, MP1, MP2,
+                               |       |                           output clamp, power-down on en)
                    vss - Lsn - MN1   MP1 - Lsp - vdd      (Lsn = Lsp = 3.46 nH)
                                    |     |
                                    +--x--+
                                       |
-                    transresistance stage (MN2, MP2, Rf = 210 ohm)
+                    transresistance stage (MN2, MP2, Rf = 241 ohm)
                                       |
                                       y -- CC3 -- follower (MN3, sink MN4) -- out -- 250 fF || 2 kohm
            |<------------------- drawn core lna_core ------------------->|
 
  sclk sdata sload rst_n --> lna_trim_reg (6 flip-flops, sg13g2 standard cells) --> b2 b1 b0 --> trim bank
+ en (vdd level, high = on) --> replica bias
 ```
 
 ## Results
 
-The amplifier now has a hot corner (ff, 1.08 V, 85 C, passives bcs), an output clamp in the bias, repaired servo outputs, power-down on `en`, and Rf at 241 ohm. One `signoff run signoff/sickle.toml` on that design (extracted core, five corners) gave the worst case of each row below. The model row had no value at cold in that run, because the model bench stopped on a standby current of -0.021 uA (solver tolerance), which the bench now reads as zero. A rerun of the model bench alone at cold then gave a gain error of 0.014 dB (`signoff sim signoff/sickle.toml model --corner cold`). The per-corner table further down predates these changes and has not been rerun yet.
+All figures in this section come from one `signoff run signoff/sickle.toml` at five corners (commit f45c13f, a clean clone with `.ci/run`), which simulates lna_core from its extracted layout (Magic, capacitance only) and the bias, the three inductors and, in the tran and supply benches, the trim register from their SPICE netlists. Every row was met; the NF stretch goal is missed at hot. After that run the supply bench's long transient was split into an idle run and a sleep run side by side (design notes, Supply bench time in the faults check); `signoff sim signoff/sickle.toml supply --corner typ,slow,cold,fast,hot` on the split bench gave the same power, start-up, standby and wake-up figures to four digits. The headroom row is the one row taken on the schematic netlists, since a capacitance-only extraction leaves DC unchanged.
 
 | Row | Limit | Worst, extracted core | Where |
 |---|---|---|---|
@@ -37,43 +38,40 @@ The amplifier now has a hot corner (ff, 1.08 V, 85 C, passives bcs), an output c
 | IIP3 at -40 and -35 dBm a tone (dBm) | -10 or more | -3.41 | cold |
 | Transient gain (dB) | 12 or more | 13.19 (14.60 at typ) | hot |
 | Supply power at typical (mW) | 13 or less | 12.48 | typ |
-| Start-up (us) | 10 or less | 2.38 | cold |
+| Start-up (us) | 10 or less | 2.61 | cold |
 | Transresistance and servo loop phase margins (deg) | 45 or more | 92.9 and 63.4 | fast |
 | Headroom, least VDS - VDSAT, schematic netlists (mV) | 50 or more | 69.8 | slow |
 | Standby current with `en` low, reference not counted (uA) | 1 or less at typ, 20 or less | 0.381 at typ, 5.03 | typ, hot |
 | Wake-up from `en` rising (us) | 5 or less | 2.84 | cold |
+| Model gain error at 2.44 GHz (dB) | 1 or less | 0.039 | slow |
 
-Each row has a schematic column (S) and an extracted column (E) at each corner. The extracted figures come from `signoff run signoff/sickle.toml`, which simulates lna_core from its extracted layout (Magic, capacitance only) and the bias and the three inductors from their SPICE netlists. The schematic figures come from `signoff sim signoff/sickle.toml sparam noise tran ip3 supply loop servo --schematic`, the same benches on the hand-written netlists of the core. The schematic has no wire loads, and Lg is set for the drawn core's gate node, so on the schematic the input resonance sits higher and the trim picks code 5 or 6 where the extracted core takes code 3 or 4. Every whole-circuit figure is taken at the trim code that the bench picks at that corner. In the extracted run the tran and supply benches load that code into the trim register at transistor level over its serial port; the schematic run was made before the register went in, with the code bits driven from ideal sources through 1 kohm. The datasheet adds the model's column.
+The corners are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, passives wcs), cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, -20 C, bcs) and hot (ff, 1.08 V, 85 C, bcs). Each figure is taken at the trim code that the bench picks at that corner (code 3 at typ, slow and cold, code 4 at fast and hot). The tran and supply benches load that code into the trim register at transistor level over its serial port; the other benches drive the code bits from vdd-level sources through 1 kohm.
 
-| Row | Limit | typ S | typ E | slow S | slow E | cold S | cold E | fast S | fast E | Status |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Voltage gain, 2.40 to 2.48 GHz (dB) | 12 or more | 14.55 | 13.85 | 14.46 | 13.57 | 15.18 | 14.45 | 14.59 | 13.80 | met, extracted |
-| Gain under mismatch, 10 samples at typ and at cold (dB) | 12 or more | 14.41 to 14.80, 1 of 10 stopped | 13.79 to 13.97 | | | 15.12 to 15.39, 1 of 10 stopped | 14.39 to 14.55 | | | met, extracted (20 of 20 ran) |
-| NF, 2.40 to 2.48 GHz, 290 K source (dB) | 4.5 or less | 2.92 | 2.96 | 3.45 | 3.55 | 2.40 | 2.44 | 2.49 | 2.59 | met, extracted |
-| NF stretch (dB) | 3.5 or less | 2.92 | 2.96 | 3.45 | 3.55 | 2.40 | 2.44 | 2.49 | 2.59 | stretch missed at slow, extracted |
-| S11 after trim, in band (dB) | -9 or less | -18.7 | -20.9 | -22.0 | -26.5 | -19.6 | -22.1 | -16.3 | -18.4 | met, extracted |
-| Trim shift up, code 4 to 0 (%) | 5 or more | 23.0 | 16.2 | | | | | | | met, extracted |
-| Trim shift down, code 4 to 7 (%) | 5 or more | 9.47 | 7.41 | | | | | | | met, extracted |
-| Rollett K, 0.1 to 10 GHz, every code | above 1 | 42.8 | 53.7 | 45.4 | 56.2 | 42.1 | 52.5 | 40.5 | 51.9 | met, extracted |
-| Rollett \|delta\|, 0.1 to 10 GHz, every code | below 1 | 0.399 | 0.438 | 0.405 | 0.446 | 0.402 | 0.440 | 0.399 | 0.437 | met, extracted |
-| IIP3, tones at 2.43 and 2.45 GHz (dBm) | -10 or more | -0.32 | -0.11 | -3.02 | -2.35 | no value (IM3 slope 3.56) | -3.44 | 0.47 | 0.75 | met, extracted (stretch -6 met too) |
-| Transient gain at 2.44 GHz, -40 dBm tone (dB) | 12 or more | 14.73 | 14.04 | 14.65 | 13.78 | 15.37 | 14.65 | 14.75 | 13.99 | met, extracted, register in the run |
-| Supply power at 1.2 V, 27 C (mW) | 13 or less | 12.41 | 12.41 | | | | | | | met, extracted, register in the run |
-| Start-up, end of ramp to operating point (us) | 10 or less | 3.03 | 3.05 | 3.39 | 3.42 | 2.31 | 2.43 | 2.51 | 2.52 | met, extracted, register in the run |
-| Transresistance loop phase margin (deg) | 45 or more | 93.7 | 92.9 | 94.3 | 93.8 | 94.9 | 94.2 | 93.7 | 92.7 | met, extracted |
-| Servo loops' phase margin, worst of three (deg) | 45 or more | 66.6 | 66.6 | 71.7 | 71.7 | 62.2 | 62.2 | 61.0 | 61.0 | met, extracted |
-| Model gain error at 2.44 GHz, against the extracted transistors (dB) | 1 or less | | 0.0044 | | 0.0044 | | 0.0044 | | 0.0044 | met (fitted at that point; see the datasheet) |
-| Trim register RTL bench failures, with the model | 0 | | 0 | | | | | | | met, no corner |
-| Trim register outputs unknown after reset, Icarus | 0 | | 0 | | | | | | | met, no corner |
-| Stock-flow routing and DRC violations | 0 | | 0 | | | | | | | met, slow and fast Liberty corners |
-| Stock-flow worst setup slack, 5% derate (ns) | 0 or more | | 6.998 | | | | | | | met |
-| Stock-flow worst hold slack, 5% derate (ns) | 0 or more | | 0.185 | | | | | | | met |
+| Row | Limit | typ | slow | cold | fast | hot |
+|---|---|---|---|---|---|---|
+| Voltage gain, 2.40 to 2.48 GHz (dB) | 12 or more | 14.42 | 14.10 | 15.00 | 14.41 | 13.01 |
+| Gain under mismatch, 10 samples (dB) | 12 or more | 14.40 to 14.57 | | 14.97 to 15.13 | | 13.00 to 13.17 |
+| NF, 2.40 to 2.48 GHz, 290 K source (dB) | 4.5 or less (stretch 3.5) | 2.85 | 3.44 | 2.36 | 2.49 | 3.76 |
+| S11 after trim, in band (dB) | -9 or less | -21.7 | -28.7 | -22.9 | -19.3 | -23.4 |
+| Trim shift up, code 4 to 0 (%) | 5 or more | 16.4 | 18.2 | 19.3 | 14.6 | 13.6 |
+| Trim shift down, code 4 to 7 (%) | 5 or more | 7.45 | 7.86 | 8.21 | 6.91 | 6.55 |
+| Rollett K, 0.1 to 10 GHz, every code | above 1 | 52.6 | 55.0 | 51.5 | 51.2 | 57.8 |
+| Rollett \|delta\|, 0.1 to 10 GHz, every code | below 1 | 0.439 | 0.446 | 0.441 | 0.437 | 0.441 |
+| IIP3, tones at 2.43 and 2.45 GHz, -40 dBm a tone (dBm) | -10 or more (stretch -6) | -0.40 | -2.46 | -3.41 | 0.21 | -0.19 |
+| IM3 slope, -40 to -35 dBm (dB/dB) | 2.5 to 3.5 (bench check) | 3.06 | 3.05 | 3.05 | 3.00 | 3.04 |
+| Transient gain at 2.44 GHz, -40 dBm tone (dB) | 12 or more | 14.60 | 14.30 | 15.19 | 14.59 | 13.19 |
+| Supply power, reference included (mW) | 13 or less at typ | 12.48 | 10.92 | 11.00 | 13.95 | 11.03 |
+| Start-up, end of the 200 ns ramp to operating point (us) | 10 or less | 1.76 | 2.09 | 2.61 | 1.36 | 1.03 |
+| Transresistance loop phase margin (deg) | 45 or more | 93.6 | 94.9 | 95.2 | 92.9 | 94.3 |
+| Servo loops' phase margin, worst of three (deg) | 45 or more | 69.8 | 71.8 | 66.8 | 63.4 | 66.5 |
+| Headroom, least VDS - VDSAT of 53 devices, schematic (mV) | 50 or more | 123.7 | 69.8 | 80.2 | 109.6 | 77.8 |
+| Standby current, `en` low, reference not counted (uA) | 1 or less at typ, 20 or less | 0.381 | 0.488 | 0.146 | 0.426 | 5.03 |
+| Wake-up, `en` rising to operating point (us) | 5 or less | 1.93 | 2.25 | 2.84 | 1.56 | 1.17 |
+| Model gain error at 2.44 GHz, against the transistors (dB) | 1 or less | 0.022 | 0.039 | 0.014 | 0.008 | 0.017 |
 
-The gain row is also judged by `signoff run signoff/core.toml` on the drawn core alone in the whole amplifier: 13.57 to 14.45 dB over the four corners, with DRC clean and LVS matched. On the schematic, one mismatch sample at typical and one at cold stop at the operating-point check (I(MN1) 4.24 mA against its 5% window), because the schematic draws MN1's mismatch once for all 88 fingers; on the extracted core every finger is its own device and all 20 samples run. The schematic's IIP3 at cold has no value because the bench's IM3 slope check (2.5 to 3.5 dB/dB) stopped at 3.56; the extracted core gives 3.48 there. The servo loops sit in the bias, which is not drawn, so their figures barely move between the columns.
+The specification states the trim range and power at typical only; the other corners' trim shifts come from the same sparam runs and the other corners' power from the supply runs, and gate nothing. The register's RTL bench (0 failures), its reset test in Icarus (0 unknown outputs) and the stock flow (0 violations, setup slack 6.998 ns, hold slack 0.185 ns over the slow and fast Liberty corners) have no corner. The gain row is also judged by `signoff run signoff/core.toml` on the drawn core alone, with DRC clean and LVS matched.
 
-The last six rows come from the same `signoff run signoff/sickle.toml`; the logic and flow rows have no corner, because the register's RTL bench has none and the flow times its own slow and fast Liberty corners in one run, so their figure stands in the typ E column. The model's gain error is small by construction, since its stages are fitted at the picked code and at 2.44 GHz; over the band it is 0.034 to 0.043 dB, and the model's resonance lies within 0.94% of the transistors' at all eight codes and four corners (datasheet, Model).
-
-The corner crossings that CI does not run (fast transistors hot at low supply, passives against the transistors) were run once by `make crossings` on the extracted core; every row was met there, with the least gain 12.41 dB at ff, 1.08 V and 85 C (doc/crossings.md). The open items are in `signoff/pending`, which `make test` prints.
+The corner crossings that CI does not run (the high supply hot, fast and typical transistors; passives against the transistors) were run by `make crossings` on the extracted core: every row was met at all four, with the least gain 13.17 dB (ss, 1.08 V, 85 C, bcs passives) and IIP3 1.05 dBm or more at the two hot high-supply points; the NF stretch is missed at three of them (3.68 to 3.78 dB). The figures are in doc/crossings.md. The open items are in `signoff/pending`, which `make test` prints: the planted fault servo_comp_cap, which no row catches, and the mixer, not built yet.
 
 ## Getting started
 
@@ -81,12 +79,12 @@ The machine needs `signoff`, ngspice, KLayout (with its Python module in `$PYTHO
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make` | draws the core and compiles the model, then runs every bench at the typical corner on the extracted core (the whole amplifier, the model, the register's RTL bench and its stock flow) and prints their figures | about 10 minutes |
-| `make test` | runs the pytest suite and the layout-rule measurement, then `signoff run` on both configurations in `signoff/` side by side, then prints the pending list | about 17 minutes (`.ci/run` on a clean clone: 1000 s) |
+| `make` | draws the core and compiles the model, then runs every bench at the typical corner on the extracted core (the whole amplifier, the model, the register's RTL bench and its stock flow) and prints their figures | about 5 minutes (294 s, 27 CPU-minutes by `/usr/bin/time make typ`) |
+| `make test` | runs the pytest suite and the layout-rule measurement, then `signoff run` on both configurations in `signoff/` side by side, then prints the pending list | about 33 minutes (`.ci/run` on a clean clone of f45c13f: 33 min 9 s, 182 CPU-minutes of user and system time by `/usr/bin/time`; the sickle run's spec check 1071 s, its faults check 831 s) |
 
-`signoff` is the project's sign-off tool and is not part of this repository. A run is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run signoff/core.toml` ends in SIGNOFF PASS; `signoff run signoff/sickle.toml` ends in SIGNOFF OPEN, because one planted fault, servo_comp_cap, is a listed miss on the pending list (see Planted faults). Every row of both configurations is met.
+`signoff` is the project's sign-off tool and is not part of this repository. A run is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run signoff/core.toml` ends in SIGNOFF PASS; `signoff run signoff/sickle.toml` ends in SIGNOFF OPEN, because one planted fault, servo_comp_cap, is a listed miss on the pending list (see Planted faults). Every row of both configurations is met. CI aims at 30 minutes on 8 cores and stays under 200 CPU-minutes, so that a 2-core machine still ends inside 120 minutes.
 
-The layout needs KLayout with its Python module (`klayout` on PATH and `$PYTHON_EXE`, as on the sign-off machine). Other targets: `make layout` draws the core into `build/layout/lna_core.gds` and its picture into `doc/plots/layout.png`, `make rules` measures two of the kit's rules on it, `make crossings` runs the corner crossings once (about 12 minutes) and rewrites `doc/crossings.md`, `make sizing` prints the input-stage sizes and the predicted input impedance from the gm/ID tables, `make tables` regenerates those tables, `make plots` redraws the S11, gain and NF plots in `doc/plots/` from runs at the four corners, `make model` compiles the model, `make model-curves` runs the model at every corner and rewrites `doc/model_curves.md` with the compression and trim-map plots (about 12 minutes), `make logic` and `make flow` run the register's RTL bench and its stock flow, and `make trim-netlist` synthesises the register's gate-level netlist again.
+The layout needs KLayout with its Python module (`klayout` on PATH and `$PYTHON_EXE`, as on the sign-off machine). Other targets: `make layout` draws the core into `build/layout/lna_core.gds` and its picture into `doc/plots/layout.png`, `make rules` measures two of the kit's rules on it, `make crossings` runs the corner crossings once (about 10 minutes, 45 CPU-minutes) and rewrites `doc/crossings.md`, `make sizing` prints the input-stage sizes and the predicted input impedance from the gm/ID tables, `make tables` regenerates those tables, `make plots` redraws the S11, gain and NF plots in `doc/plots/` from runs at the five corners, `make views` writes the Touchstone files of the extracted amplifier for every corner and trim code into `build/views/` (about 1 minute), `make model` compiles the model, `make model-curves` runs the model at every corner and rewrites `doc/model_curves.md` with the compression and trim-map plots (about 14 minutes), `make logic` and `make flow` run the register's RTL bench and its stock flow, and `make trim-netlist` synthesises the register's gate-level netlist again.
 
 ## Blocks
 
@@ -95,15 +93,15 @@ The layout needs KLayout with its Python module (`klayout` on PATH and `$PYTHON_
 | Inverter stage (CB, CC1, MN1, MP1) | ip/lna_inverter.sp | rf g gp x sn sp vdd vss |
 | Transresistance stage (MN2, MP2, CC2, Rf) | ip/lna_tia.sp | x fb y gt vdd vss |
 | Source follower (CC3, MN3, MN4) | ip/lna_follower.sp | y out gf vbs vdd vss |
-| Replica bias | ip/lna_bias.sp | iref g gp gt gf vbs xn1 sense1 xp1 sense2 xp2 sense3 vdd vss |
+| Replica bias, output clamp and power-down | ip/lna_bias.sp | iref en g gp gt gf vbs xn1 sense1 xp1 sense2 xp2 sense3 vdd vss |
 | Trim bank (4:2:1 cap_cmim units, NMOS switches) | ip/lna_trim_bank.sp | g b2 b1 b0 n0 n1a n1b n2a n2b n2c n2d vss |
 | Core, the drawn cell (the four signal blocks) | ip/lna_core.sp | rf g sn sp x fb out b2 b1 b0 gp gt gf vbs vdd vss |
-| Amplifier with its loops open (core, bias, Lg, Lsn, Lsp), for the loop and servo benches | ip/lna_top.sp, lna_open | rfin out iref b2 b1 b0 x fb xn1 sense1 xp1 sense2 xp2 sense3 vdd vss |
-| Top (lna_open with every loop closed) | ip/lna_top.sp, lna_top | rfin out iref b2 b1 b0 vdd vss |
+| Amplifier with its loops open (core, bias, Lg, Lsn, Lsp), for the loop and servo benches | ip/lna_top.sp, lna_open | rfin out iref en b2 b1 b0 x fb xn1 sense1 xp1 sense2 xp2 sense3 vdd vss |
+| Top (lna_open with every loop closed) | ip/lna_top.sp, lna_top | rfin out iref en b2 b1 b0 vdd vss |
 | Inductor, Q of 10 at 2.44 GHz | ip/inductor_q10.sp | a b |
 | Trim register, RTL | rtl/lna_trim_reg.sv | sclk sdata sload rst_n b2 b1 b0 |
 | Trim register, gate level on the kit's standard cells (generated by `scripts/synth_trim_reg.py`) | ip/lna_trim_reg.sp | sclk sdata sload rst_n b2 b1 b0 vdd vss |
-| Verilog-A model of the whole amplifier | model/sickle_lna.va | rfin out b2 b1 b0 cres vdd vss |
+| Verilog-A model of the whole amplifier | model/sickle_lna.va | rfin out en b2 b1 b0 cres vdd vss |
 
 The block netlists carry no wire loads: the wiring comes from the drawn core's extraction (757 fF in all; 76 fF at `g`, 62 fF at `gp`, 123 fF at `x`). The junction areas in the schematic are left to the kit's models, which compute them from w and ng. The three inductors are the lumped Q = 10 model, outside the drawn core.
 
@@ -119,11 +117,15 @@ The trim sweeps the eight codes at each corner and keeps the code with the lowes
 
 | Code | Resonance (GHz) | Re(Zin) at resonance (ohm) |
 |---|---|---|
-| 0 | 2.851 | 62.7 |
-| 4 | 2.453 | 42.3 |
-| 7 | 2.272 | 34.5 |
+| 0 | 2.856 | 64.6 |
+| 4 | 2.453 | 43.6 |
+| 7 | 2.270 | 35.5 |
 
-These figures come from the sparam bench at typical on the extracted core (`signoff run signoff/sickle.toml`). The resonance is where Im(Zin) at `rfin`, pad capacitance included, crosses zero. The sizing script (`make sizing`, with the extracted wire loads) predicts them within 1.5% on resonance and 6.9% on Re(Zin), and the design review has the comparison.
+These figures come from the sparam bench at typical on the extracted core (`signoff run signoff/sickle.toml`). The resonance is where Im(Zin) at `rfin`, pad capacitance included, crosses zero. The sizing script (`make sizing`, with the extracted wire loads, at the drawn Lg of 6.0 nH) predicts them 2.0 to 5.2% high on resonance and 8.9 to 11.3% low on Re(Zin); the design review has the comparison.
+
+## Power-down
+
+`en` is a vdd-level input on lna_top and lna_bias, high for on. With `en` low the bias pulls each stage's gate to its off rail on the bias side of its gate resistor, stops the servos and mirrors, and sinks the reference current inside the bias, so the amplifier draws 0.381 uA at typical and 5.03 uA at hot (the leakiest corner) besides the reference. No device sits at an RF node for it. The trim register has no enable and keeps its code. `en` rising brings every node back within 1 mV of its operating point in 2.84 us at worst (cold). The supply bench runs three transients side by side on the extracted core with the register at transistor level, each from a 200 ns supply ramp with `en` high and the register held in reset, then the code loaded over the serial port: the first 1.2 us at a 200 ps step for start-up, an idle run to 20 us for start-up's tail and the idle power (18 to 20 us), and a sleep run with `en` low from 10 to 16 us, the standby current averaged over 13 to 16 us and the wake-up timed from 16 us. The datasheet's Power-down section has the figures at every corner and the model's standby parameters.
 
 ## Layout
 
@@ -153,30 +155,35 @@ These figures come from the sparam bench at typical on the extracted core (`sign
 
 ## Planted faults
 
-Each configuration plants its slips, one at a time, in a copy of the project and checks that a row catches each (`faults` in `signoff run`). The figures below come from the faults check of the last `signoff run`, unless the row says otherwise. The patches are in `tests/faults/`, and each says in its first lines that it is a deliberate test bug.
+Each configuration plants its slips, one at a time, in a copy of the project and checks that a row catches each (`faults` in `signoff run`); signoff runs only the named row's bench in the copy. The figures below come from the faults check of the sign-off run named in Results (commit f45c13f). The patches are in `tests/faults/`, and each says in its first lines that it is a deliberate test bug.
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
-| rf_short | signoff/core.toml | the layout script draws Rf 0.52 um long in place of 1.52 um (LVS does not compare resistor bodies) | the gain row on the extracted core: 7.84 to 9.06 dB against 12 dB |
-| slow_gate_resistor | signoff/sickle.toml | MP2's gate resistor in the bias typed l=60u, 200 kohm in place of 20 kohm | the start-up row: 16.37, 17.88, 18.60 and 17.55 us at typ, slow, cold and fast against 10 us |
-| servo_comp_cap | signoff/sickle.toml | the MP1 servo's compensation capacitor typed 0.54 pF in place of 5.4 pF | not caught: the loop keeps 51.7 degrees at fast against 45; a listed miss on `signoff/pending` (design notes, A planted compensation slip that the servo row cannot see) |
-| rf_rsil | signoff/sickle.toml | Rf drawn and netlisted as rsil in place of rppd, same body (rebuilt with `make layout`) | the gain row on the extracted core: -9.75, -10.86, -9.76 and -8.81 dB at typ, slow, cold and fast against 12 dB; the model's fitted transresistance falls from 151.4 to 7.48 ohm at typ (`signoff sim signoff/sickle.toml sparam model --corner typ` on a patched copy) |
+| rf_short | signoff/core.toml | the layout script draws Rf 0.78 um long in place of 1.78 um, about 124 ohm in place of 241 ohm (LVS does not compare resistor bodies) | the gain row on the extracted core: 8.85 to 11.32 dB over the five corners against 12 dB |
+| slow_gate_resistor | signoff/sickle.toml | MP2's gate resistor in the bias typed l=30u, about 100 kohm in place of 10 kohm | the start-up row: 10.41 us at typ and 18.10 us at cold against 10 us (`signoff sim signoff/sickle.toml supply --corner typ,cold` on a patched copy, with the supply bench in its final form; see Results) |
+| mp2_gate_pullup | signoff/sickle.toml | the power-down pull-up on MP2's gate left out of the bias, so MP2 and its replica conduct in standby | the typical standby row: 111.3 uA against 1 uA |
+| servo_comp_cap | signoff/sickle.toml | the MP1 servo's first compensation capacitor typed w=7.5u in place of 75u (6.2 pF in all in place of 13.8 pF) | not caught: the loop keeps 46.9 degrees at fast against 45; a listed miss on `signoff/pending` (design notes, A planted compensation slip that the servo row cannot see) |
+| rf_rsil | signoff/sickle.toml | Rf drawn and netlisted as rsil in place of rppd, same body (rebuilt with `make layout`) | the gain row on the extracted core: -11.86 to -9.38 dB over the five corners against 12 dB |
+| model_tia_pole | signoff/sickle.toml | the capacitive term of the model's transresistance stage left out, so the model's stage has no pole (rebuilt with `make model`) | the model row: 2.55 to 3.78 dB over the five corners against 1 dB |
 | trim_shift_order | signoff/sickle.toml | the trim register's shift register runs the other way, so codes load bit-reversed | the logic bench: 31 failures against 0 |
 
 ## Benches and product code
 
-| Bench | Kind | Figures |
-|---|---|---|
-| sparam | command: trim, S-parameters with DC-blocked 50 ohm ports, gain into the mixer load | code, s11_mid_db, s11_picked_db, s11_db, gain_db, shift_up_pct, shift_down_pct, k_min, delta_max, dc_vp1_ua, dc_vp2_ua, vyx_mv |
-| noise | command: trim, then .noise over the band | nf_db |
-| ip3 | command: trim, then two tones at -30 and -25 dBm each | iip3_dbm, im3_slope |
-| tran | command: trim, the register loaded at a 1 ns sclk period, then a -40 dBm tone at 2.44 GHz | gain_db |
-| supply | command: trim, then vdd ramp over 1 us with the register in reset, the register loaded at a 10 ns sclk period, and two runs side by side: the first 2 us at a 200 ps step, and the whole 20 us at 5 ns | power_mw, settle_us |
-| loop | deck: Tian's method between `fb` and `x` in lna_open, the whole amplifier attached | pm_deg, ugf_ghz |
-| servo | deck: Tian's method at each of the three servo loops of the bias in lna_open | pm_deg (one for each loop), ugf1_mhz to ugf3_mhz |
-| model | command: trim, Zin of all eight codes, the stages' block runs and one-tone compression on the transistors; fits the model and runs it at the picked code | gain_error_db, gain and NF of both at 2.44 GHz and over the band, every fitted parameter |
-| logic | command, no corner: the register in Icarus through d_cosim driving the model in ngspice, all eight codes loaded; and the Icarus reset test | failures, unknown_outputs |
-| flow | command, no corner: the kit's stock OpenROAD flow on the register, slow and fast Liberty corners, 5% derate, then the platform's KLayout DRC | violations, setup_slack_ns, hold_slack_ns |
+| Bench | Kind | Figures | CPU a corner, extracted core |
+|---|---|---|---|
+| sparam | command: `.op` once, handed on as nodesets; trim; S-parameters with DC-blocked 50 ohm ports at every code (0.1 to 10 GHz and 2.0 to 3.6 GHz); gain into the mixer load. A mismatch sample runs the trim points and the gain only | code, s11_mid_db, s11_picked_db, s11_db, gain_db, shift_up_pct, shift_down_pct, f0_code*_ghz, rezin_code*_ohm, k_min, delta_max, dc_vp1_ua, dc_vp2_ua, vyx_mv | 25 s (a mismatch sample 16 s) |
+| noise | command: trim, then `.noise` over the band | nf_db, nf_centre_db | 17 s |
+| ip3 | command: trim, then two tones at 2.43 and 2.45 GHz at -40 and -35 dBm a tone, two runs side by side, 30 ns settle and a 10 ps step; fails a run whose steps were cut unevenly | iip3_dbm, iip3_high_dbm, im3_slope | 6.4 min |
+| tran | command: trim, the register loaded at a 1 ns sclk period, then a -40 dBm tone at 2.44 GHz, 4 ps step, 12 periods fitted after a 10 ns wait | gain_db, out_mv | 2.0 min |
+| supply | command: trim, then a 200 ns vdd ramp with the register in reset and the code loaded at a 10 ns sclk period, in three runs side by side: the first 1.2 us at a 200 ps step, an idle run to 20 us at up to 5 ns (start-up against the values at 20 us, idle power), and a sleep run to 24 us at up to 5 ns (`en` low 10 to 16 us, standby current, wake-up) | power_mw, settle_us, standby_ua, wake_us | 6.5 min (2.9 min of wall time) |
+| headroom | command, schematic netlists: `.op`, then VDS - VDSAT (from the PSP model's `vdss`) of every device that must be saturated | min_margin_mv, devices | 3 s (schematic) |
+| loop | deck: Tian's method between `fb` and `x` in lna_open, the whole amplifier attached | pm_deg, ugf_ghz | 31 s |
+| servo | deck: Tian's method at each of the three servo loops of the bias in lna_open | pm_deg (one for each loop), ugf1_mhz to ugf3_mhz | 38 s |
+| model | command: trim, Zin of all eight codes, the stages' block runs, one-tone compression and a run with `en` low on the transistors; fits the model, runs it enabled and with `en` low, and compares it with the whole transistor amplifier | gain_error_db, gain and NF of both at 2.44 GHz and over the band, every fitted parameter | 3.8 min |
+| logic | command, no corner: the register in Icarus through d_cosim driving the model in ngspice, all eight codes loaded; and the Icarus reset test | failures, unknown_outputs | |
+| flow | command, no corner: the kit's stock OpenROAD flow on the register, slow and fast Liberty corners, 5% derate, then the platform's KLayout DRC | violations, setup_slack_ns, hold_slack_ns | |
+
+The CPU column gives user and system time of single runs at typical: supply, model, loop and servo from `/usr/bin/time signoff sim signoff/sickle.toml BENCH --corner typ`, four such runs side by side; sparam, noise, ip3, tran and headroom from the runs recorded in doc/design_notes.md, made before the bias repairs and the power-down.
 
 Every bench checks its operating point after `.op` with the source attached and stops on a wrong one: V(g) must lie within 20 mV of the MN1 replica's gate, I(MN1) and I(MP1) within 5% of 4 mA, V(x) within 0.50 to 0.75 V, V(y) within 150 mV of V(x), and V(out) within 0.35 to 0.70 V. The limits are written once, in `sickle/bench.py`; the command benches apply them themselves, and the plain decks print `op_*` figures that `benches/op_check.py` judges after each run.
 
@@ -184,9 +191,9 @@ The measurements (S-parameters, voltage gain from half the source EMF, Rollett K
 
 ## Documents
 
-- `doc/datasheet.md`: the user guide: ports, the register's map and serial timing, operating conditions, results with schematic, extracted and model columns, the model and its fit, and the open items.
-- `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
+- `doc/datasheet.md`: the user guide: ports, the register's map and serial timing, power-down, operating conditions, results with schematic, extracted and model columns, the Touchstone views, the model and its fit, and the open items.
+- `doc/design_review.rst`: the reviews of the plan and of the built amplifier, with the test or run that covers each finding.
 - `doc/design_notes.md`: each design failure met so far, with its cause and fix.
 - `doc/crossings.md`: the one-off runs at the corner crossings, with the command of each (`make crossings`).
 - `doc/model_curves.md`: the model's fit at each corner, its compression curve and the trim map against the transistors (generated by `make model-curves`).
-- `doc/plots/`: S11 per trim code at typical and gain and NF at the picked code at the four corners, on the extracted core (`make plots`); the model's compression curve and trim map (`make model-curves`); and the layout of the core (`make layout`).
+- `doc/plots/`: S11 per trim code at typical and gain and NF at the picked code at the five corners, on the extracted core (`make plots`); the model's compression curve and trim map (`make model-curves`); and the layout of the core (`make layout`).

@@ -1,6 +1,6 @@
 # sickle-front 2.4 GHz LNA datasheet
 
-sickle-front is a low-noise amplifier for the 2.40 to 2.48 GHz band, built for the receiver of a wearable patch radio on IHP SG13G2 with sg13_lv devices at 1.2 V. It drives the switch input of a passive mixer directly. An NMOS and a PMOS in parallel form the transadmittance stage, each with its own source inductor, behind a series gate inductor. A shunt-feedback transresistance stage and a source follower come after it. A replica bias sets both input halves from a 100 uA reference, and a 3-bit capacitor bank on the gate node lets you trim the input match. The bank is set by a small trim register (lna_trim_reg) that you load over a three-wire serial port.
+sickle-front is a low-noise amplifier for the 2.40 to 2.48 GHz band, built for the receiver of a wearable patch radio on IHP SG13G2 with sg13_lv devices at 1.2 V. It drives the switch input of a passive mixer directly. An NMOS and a PMOS in parallel form the transadmittance stage, each with its own source inductor, behind a series gate inductor. A shunt-feedback transresistance stage and a source follower come after it. A replica bias sets both input halves from a 100 uA reference, and a 3-bit capacitor bank on the gate node lets you trim the input match. The bank is set by a small trim register (lna_trim_reg) that you load over a three-wire serial port. The bias also clamps the output's DC level from above, and powers the amplifier down when `en` is low. For system simulation there is a Verilog-A model fitted at each corner and a Touchstone file for each corner and trim code.
 
 ## Block diagram
 
@@ -9,18 +9,19 @@ sickle-front is a low-noise amplifier for the 2.40 to 2.48 GHz band, built for t
  source --+---- Lg ---+-- CB --+------+------------------------+
           |  6.0 nH            |      |                        |
         100 fF           trim bank   CC1 -- gp               20 kohm rhigh -- replica bias
-        pad+ESD          (b2 b1 b0)    |                          (servoed replicas of MN1, MP1, MP2)
-                               |       |
+        pad+ESD          (b2 b1 b0)    |                          (servoed replicas of MN1, MP1, MP2,
+                               |       |                           output clamp, power-down on en)
                    vss - Lsn - MN1   MP1 - Lsp - vdd      (Lsn = Lsp = 3.46 nH)
                                    |     |
                                    +--x--+
                                       |
-                    transresistance stage (MN2, MP2, Rf = 210 ohm)
+                    transresistance stage (MN2, MP2, Rf = 241 ohm)
                                       |
                                       y -- CC3 -- follower (MN3, sink MN4) -- out -- 250 fF || 2 kohm
            |<------------------- drawn core lna_core ------------------->|
 
  sclk sdata sload rst_n --> lna_trim_reg (6 flip-flops, sg13g2 standard cells) --> b2 b1 b0 --> trim bank
+ en (vdd level, high = on) --> replica bias
 ```
 
 The core (inverter stage, trim bank, transresistance stage, follower and their coupling capacitors) is one drawn cell. The three inductors and the replica bias lie outside it. The inductors are simulated as a lumped model with a Q of 10 at 2.44 GHz, because the PDK has no inductor model.
@@ -32,8 +33,9 @@ The core (inverter stage, trim bank, transresistance stage, follower and their c
 | Port | Direction | Description |
 |---|---|---|
 | rfin | input | RF input, to the antenna side through the pad. Lg is placed between `rfin` and the core. |
-| out | output | RF output to the mixer's switch input, DC-coupled at about 0.55 V at typical |
-| iref | input | bias reference, 100 uA into the pin |
+| out | output | RF output to the mixer's switch input, DC-coupled at 0.53 V at typical (0.38 V at cold to 0.57 V at fast; the bias clamps it from above) |
+| iref | input | bias reference, 100 uA into the pin; sunk to vss inside the bias while `en` is low |
+| en | input | enable, vdd level, high for on. Low powers the amplifier down (see Power-down). It drives one inverter and four small PMOS switches, 6.5 um of 0.13 um gate in all. |
 | b2, b1, b0 | input | trim code, b2 is the MSB. A higher code adds capacitance at the gate node and lowers the input resonance. Connect them to the trim register's outputs. |
 | vdd | supply | 1.2 V |
 | vss | supply | ground |
@@ -92,6 +94,25 @@ The flow times no low pulse on rst_n, because the constraints do not model one; 
 
 The transient and supply testbenches load the register far faster than this table allows: a 1 ns sclk period with 100 ps edges in the transient testbench, and a 10 ns period in the supply testbench, because every nanosecond before the tone costs simulation steps. The register loaded the right code at every corner at transistor level at both speeds (each testbench checks the three bits before it measures), but only the timing in the table is signed off.
 
+## Power-down
+
+`en` (active high, vdd level) turns the amplifier on. With `en` low the bias pulls each stage's gate to its off rail on the bias side of its gate resistor (the MN1 replica's gate, and so `g`, `gf` and `vbs`, to vss; `gp` and `gt` to vdd), stops the servo tails and mirrors, pulls the three replica drains to vss, and sinks the reference current to vss inside the bias. No device is added at an RF node. The trim register sits on vdd and has no enable, so it keeps its code through standby; the supply testbench checks the three bits after a sleep and a wake. `en` drives one inverter and four small PMOS switches in the bias, 6.5 um of 0.13 um gate in all.
+
+| Parameter | Condition | typ | slow | cold | fast | hot | Limit |
+|---|---|---|---|---|---|---|---|
+| Standby current, mean over 13 to 16 us (uA) | `en` low, reference not counted | 0.381 | 0.488 | 0.146 | 0.426 | 5.03 | 1 or less at typ, 20 or less |
+| Standby current, largest in that window (uA) | the same | 0.480 | 0.599 | 0.243 | 0.521 | 5.08 | |
+| Wake-up time (us) | `en` rising to every node within 1 mV | 1.93 | 2.25 | 2.84 | 1.56 | 1.17 | 5 or less |
+| Start-up time (us) | end of a 200 ns vdd ramp, `en` high | 1.76 | 2.09 | 2.61 | 1.36 | 1.03 | 10 or less |
+| Gain with `en` low at 2.44 GHz (dB) | -40 dBm tone, transistors | -26.3 | -27.1 | -26.8 | -25.9 | -26.3 | |
+| Gain with `en` low, model (dB) | the same, the fitted model | -26.2 | -27.0 | -26.7 | -25.8 | -26.2 | |
+
+The current and time figures are from the supply testbench in `signoff run signoff/sickle.toml` (commit f45c13f, extracted core, the register at transistor level); the testbench's final form, which runs standby in a transient of its own, gave the same figures to four digits at every corner (`signoff sim signoff/sickle.toml supply --corner typ,slow,cold,fast,hot`). The standby current is the average of vdd's current over 13 to 16 us of the testbench's sleep run, 3 us after `en` fell, less the 100 uA of the reference, which the bias sinks from the `iref` pin to vss and which the system may switch off with the amplifier. The wake-up time runs from `en` rising (2 ns edge, through 1 kohm) until every bias, gate, stage and bank node stays within 1 mV of its final value, the same criteria as the start-up row. The hot corner leaks most (ff at 85 C).
+
+With `en` low the input network stays in place (its match with `en` low was not simulated), and the amplifier passes a small part of a signal through to `out`: about 26 dB below the source EMF's half at 2.44 GHz, some 40 dB under the enabled gain. `out` falls to within 0.5 mV of vss with `en` low. The model testbench measures both on the transistors with a -40 dBm tone (`signoff run signoff/sickle.toml`, model testbench, extracted core), and the model takes them as `a_off` and `vout_off`.
+
+To use it: keep `en` low while vdd ramps if the receiver starts asleep, or tie it high; raise it 5 us before the first packet; leave `iref` on or off with the amplifier, since the bias sinks it either way.
+
 ## Operating conditions
 
 | Parameter | Value |
@@ -103,38 +124,39 @@ The transient and supply testbenches load the register far faster than this tabl
 | Load | 250 fF in parallel with 2 kohm (the mixer's switch input) |
 | Band | 2.40 to 2.48 GHz |
 
-The figures below are simulated at four corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, passives wcs), cold (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, -20 C, passives bcs).
+The figures below are simulated at five corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, passives wcs), cold (ss, 1.08 V, -20 C, passives wcs), fast (ff, 1.32 V, -20 C, passives bcs) and hot (ff, 1.08 V, 85 C, passives bcs). The crossings that these leave out (the high supply hot, and the passives against the transistors) are in doc/crossings.md.
 
 ## Results
 
-Each figure is taken at the trim code that the testbench picks at that corner. Every corner has a schematic column (S), an extracted column (E) and a model column (M).
+Each figure is taken at the trim code that the testbench picks at that corner: code 3 at typ, slow and cold, code 4 at fast and hot. Every corner has an extracted column (E); the model column (M) stands beside it where the model describes the row, and typical has a schematic column (S).
 
-- E: `signoff run signoff/sickle.toml`, which simulates lna_core from its extracted layout (capacitance only) with the bias, the inductors and, in the transient and supply testbenches, the trim register at transistor level.
-- S: `signoff sim signoff/sickle.toml sparam noise tran ip3 supply loop servo --schematic`, the same testbenches on the hand-written netlists of the core, run before the trim register went into the transient and supply testbenches: in this column the code bits come from ideal sources through 1 kohm in every row.
-- M: the Verilog-A model fitted at that corner by the `model` testbench. Gain and NF over the band come from `signoff sim signoff/sickle.toml model --corner typ,slow,cold,fast` (figures `gain_band_model_db` and `nf_band_model_db`); the trim shifts, IIP3 and transient gain come from `make model-curves` (see Model below). A dash marks a row that the model does not describe: it has no reverse path (so Rollett K is unbounded), no supply ramp and no loops.
+- E: `signoff run signoff/sickle.toml` (commit f45c13f, on a clean clone through `.ci/run`), which simulates lna_core from its extracted layout (capacitance only) with the bias, the inductors and, in the transient and supply testbenches, the trim register at transistor level. The headroom row comes from the schematic netlists in the same run, since a capacitance-only extraction leaves DC unchanged.
+- S: `signoff sim signoff/sickle.toml sparam noise tran ip3 supply loop servo --schematic --corner typ --samples 0`, the same testbenches on the hand-written netlists of the core, with no wire loads; there the input resonance sits higher and the trim picks code 6.
+- M: the Verilog-A model fitted at that corner by the `model` testbench in the same sign-off run (figures `gain_band_model_db` and `nf_band_model_db`); the model's IIP3 at typical comes from `make model-curves` (see Model below). A dash marks a row that the model does not describe: it has no reverse path (so Rollett K is unbounded), no supply ramp and no loops.
 
-| Row | Limit | typ S | typ E | typ M | slow S | slow E | slow M | cold S | cold E | cold M | fast S | fast E | fast M |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Voltage gain, 2.40 to 2.48 GHz (dB) | 12 or more | 14.55 | 13.85 | 13.81 | 14.46 | 13.57 | 13.53 | 15.18 | 14.45 | 14.41 | 14.59 | 13.80 | 13.76 |
-| NF, 2.40 to 2.48 GHz, 290 K source (dB) | 4.5 or less | 2.92 | 2.96 | 2.93 | 3.45 | 3.55 | 3.51 | 2.40 | 2.44 | 2.42 | 2.49 | 2.59 | 2.57 |
-| S11 after trim, in band (dB) | -9 or less | -18.7 | -20.9 | - | -22.0 | -26.5 | - | -19.6 | -22.1 | - | -16.3 | -18.4 | - |
-| Trim shift up, code 4 to 0 (%) | 5 or more | 23.0 | 16.2 | 15.5 | | | | | | | | | |
-| Trim shift down, code 4 to 7 (%) | 5 or more | 9.47 | 7.41 | 7.71 | | | | | | | | | |
-| Rollett K, 0.1 to 10 GHz, every code | above 1 | 42.8 | 53.7 | - | 45.4 | 56.2 | - | 42.1 | 52.5 | - | 40.5 | 51.9 | - |
-| Rollett \|delta\|, 0.1 to 10 GHz, every code | below 1 | 0.399 | 0.438 | - | 0.405 | 0.446 | - | 0.402 | 0.440 | - | 0.399 | 0.437 | - |
-| IIP3, tones at 2.43 and 2.45 GHz (dBm) | -10 or more | -0.32 | -0.11 | -0.73 | -3.02 | -2.35 | | no value | -3.44 | | 0.47 | 0.75 | |
-| Transient gain at 2.44 GHz, -40 dBm tone (dB) | 12 or more | 14.73 | 14.04 | 14.01 | 14.65 | 13.78 | | 15.37 | 14.65 | | 14.75 | 13.99 | |
-| Supply power at 1.2 V, 27 C (mW) | 13 or less | 12.41 | 12.41 | - | | | | | | | | | |
-| Start-up, end of ramp to operating point (us) | 10 or less | 3.03 | 3.05 | - | 3.39 | 3.42 | - | 2.31 | 2.43 | - | 2.51 | 2.52 | - |
-| Transresistance loop phase margin (deg) | 45 or more | 93.7 | 92.9 | - | 94.3 | 93.8 | - | 94.9 | 94.2 | - | 93.7 | 92.7 | - |
-| Servo loops' phase margin, worst of three (deg) | 45 or more | 66.6 | 66.6 | - | 71.7 | 71.7 | - | 62.2 | 62.2 | - | 61.0 | 61.0 | - |
-| Model gain at 2.44 GHz against the extracted transistors (dB) | 1 or less | | 0.0044 | | | 0.0044 | | | 0.0044 | | | 0.0044 | |
+| Row | Limit | typ S | typ E | typ M | slow E | slow M | cold E | cold M | fast E | fast M | hot E | hot M |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Voltage gain, 2.40 to 2.48 GHz (dB) | 12 or more | 15.20 | 14.42 | 14.40 | 14.10 | 14.06 | 15.00 | 14.99 | 14.41 | 14.40 | 13.01 | 12.99 |
+| NF, 2.40 to 2.48 GHz, 290 K source (dB) | 4.5 or less | 2.81 | 2.85 | 2.82 | 3.44 | 3.40 | 2.36 | 2.33 | 2.49 | 2.47 | 3.76 | 3.72 |
+| S11 after trim, in band (dB) | -9 or less | -19.5 | -21.7 | - | -28.7 | - | -22.9 | - | -19.3 | - | -23.4 | - |
+| Trim shift up, code 4 to 0 (%) | 5 or more at typ | 23.3 | 16.4 | | 18.2 | | 19.3 | | 14.6 | | 13.6 | |
+| Trim shift down, code 4 to 7 (%) | 5 or more at typ | 9.52 | 7.45 | | 7.86 | | 8.21 | | 6.91 | | 6.55 | |
+| Rollett K, 0.1 to 10 GHz, every code | above 1 | 42.1 | 52.6 | - | 55.0 | - | 51.5 | - | 51.2 | - | 57.8 | - |
+| Rollett \|delta\|, 0.1 to 10 GHz, every code | below 1 | 0.399 | 0.439 | - | 0.446 | - | 0.441 | - | 0.437 | - | 0.441 | - |
+| IIP3, tones at 2.43 and 2.45 GHz, -40 dBm a tone (dBm) | -10 or more | -0.70 | -0.40 | -1.51 | -2.46 | | -3.41 | | 0.21 | | -0.19 | |
+| Transient gain at 2.44 GHz, -40 dBm tone (dB) | 12 or more | 15.38 | 14.60 | | 14.30 | | 15.19 | | 14.59 | | 13.19 | |
+| Supply power, reference included (mW) | 13 or less at typ | 12.48 | 12.48 | - | 10.92 | - | 11.00 | - | 13.95 | - | 11.03 | - |
+| Start-up, end of the 200 ns ramp to operating point (us) | 10 or less | 1.74 | 1.76 | - | 2.09 | - | 2.61 | - | 1.36 | - | 1.03 | - |
+| Standby current, `en` low (uA) | 1 or less at typ, 20 or less | 0.381 | 0.381 | 0.090 | 0.488 | 0.447 | 0.146 | 0 | 0.426 | 0.065 | 5.03 | 5.11 |
+| Wake-up from `en` rising (us) | 5 or less | 1.92 | 1.93 | - | 2.25 | - | 2.84 | - | 1.56 | - | 1.17 | - |
+| Transresistance loop phase margin (deg) | 45 or more | 94.2 | 93.6 | - | 94.9 | - | 95.2 | - | 92.9 | - | 94.3 | - |
+| Servo loops' phase margin, worst of three (deg) | 45 or more | 69.8 | 69.8 | - | 71.8 | - | 66.8 | - | 63.4 | - | 66.5 | - |
+| Headroom, least VDS - VDSAT, schematic netlists in every column (mV) | 50 or more | 123.7 | 123.7 | - | 69.8 | - | 80.2 | - | 109.6 | - | 77.8 | - |
+| Model gain at 2.44 GHz against the extracted transistors (dB) | 1 or less | | 0.022 | | 0.039 | | 0.014 | | 0.008 | | 0.017 | |
 
-The model's IIP3 and transient gain were computed at typical only. The S11 row has no model figure because the model testbench does not compute S11 over the band; the model's S11 at 2.44 GHz for every code is in the trim map below.
+The specification states the trim range and the supply power at typical only; the other corners' figures come from the same runs and gate nothing (power at fast is 13.95 mW, above the 13 mW that the specification sets at typical). The model's standby current is its fit of the transistors' standby current from a transient with `en` low (`idd_off`); at cold the transistors' figure lies within the solver's current tolerance of zero and the fit takes it as zero. Under device mismatch (10 fixed-seed samples at each of typ, cold and hot, same run) the extracted core gives 14.40 to 14.57 dB at typ, 14.97 to 15.13 dB at cold and 13.00 to 13.17 dB at hot, against 12 dB. The IM3 slope between -40 and -35 dBm a tone is 3.00 to 3.06 dB/dB on the extracted core. The NF stretch goal of 3.5 dB is missed at hot (3.76 dB) and met at the other corners; it gates nothing, and the attempts on it are in doc/design_notes.md.
 
-The schematic's IIP3 at cold has no value because the testbench's IM3 slope check (2.5 to 3.5 dB/dB) stopped at 3.56. Under device mismatch (10 fixed-seed samples at typical and 10 at cold, `signoff run signoff/sickle.toml`) the extracted core gives 13.79 to 13.97 dB at typical and 14.39 to 14.55 dB at cold, against 12 dB. The NF stretch goal of 3.5 dB is missed at slow (3.55 dB extracted); it gates nothing.
-
-The register's supply current is part of the power row. With the code bits driven from ideal sources (the sign-off run before the register went in), the extracted transient gains were 14.04, 13.78, 14.65 and 13.99 dB and the start-up times 3.05, 3.43, 2.44 and 2.52 us, within 0.01 dB and 0.01 us of the figures with the register.
+The register's supply current is part of the power row.
 
 ### Plots
 
@@ -142,9 +164,9 @@ S11 per trim code at typical on the extracted core:
 
 ![S11 per trim code](plots/s11_codes.png)
 
-Voltage gain and NF from 2.3 to 2.6 GHz at the picked code, at each of the four corners on the extracted core. The shaded strip is the band, and the dashed lines are the 12 dB gain and 4.5 dB NF limits. `make plots` redraws both plots from runs of the sparam and noise testbenches.
+Voltage gain and NF from 2.3 to 2.6 GHz at the picked code, at each of the five corners on the extracted core. The shaded strip is the band, and the dashed lines are the 12 dB gain and 4.5 dB NF limits. `make plots` redraws both plots from runs of the sparam and noise testbenches at the five corners.
 
-![Gain and NF at four corners](plots/gain_nf.png)
+![Gain and NF at five corners](plots/gain_nf.png)
 
 The drawn core, lna_core, 265.3 by 154.1 um (`make layout`, which draws `build/layout/lna_core.gds` and this picture from it):
 
@@ -152,67 +174,81 @@ The drawn core, lna_core, 265.3 by 154.1 um (`make layout`, which draws `build/l
 
 The model's compression curve and trim map are in Model below.
 
+## Touchstone views
+
+`make views` writes S-parameter files of the amplifier for system simulation, one for each corner and trim code, into `build/views/lna_CORNER_codeN.s2p` (40 files; they are not committed). It runs the sparam testbench on the extracted core (`signoff sim signoff/sickle.toml sparam --corner typ,slow,cold,fast,hot --samples 0`) and converts its two sweeps of each code, 0.1 to 10 GHz at 25 points a decade and 2.0 to 3.6 GHz in 10 MHz steps (212 points in all, 9 in the band), to Touchstone 1.0 in real and imaginary parts with a 50 ohm reference. Each file's comment lines give the corner, process, supply, temperature, passives and code, and say that the core was extracted; the script refuses a schematic run.
+
+- Port 1 is `rfin` with the 100 fF pad and the 1 Mohm ESD leak included, so the file is the amplifier as seen from the antenna side of the pad. Port 2 is `out` with the mixer's input (250 fF in parallel with 2 kohm) inside the two-port, so a system simulation that terminates port 2 in a high impedance sees the amplifier driving the mixer.
+- The testbench's 1 nF DC blocks at both ports are de-embedded. `out` sits at a DC level near 0.5 V, so a system simulation that puts a DC path on port 2 must block it.
+- The files hold no noise parameters, since ngspice's `.noise` gives the noise figure from one source impedance only; take the NF from the Results table. They are small-signal views at the operating point with `en` high.
+
+S21 is referred to 50 ohm at both ports, so it differs from the specification's gain from half the source EMF into the mixer load alone. In the band, the views of `make views` give at the picked codes a worst |S11| of -21.8, -28.8, -22.9, -19.4 and -23.5 dB at typ, slow, cold, fast and hot, within 0.2 dB of the sparam testbench's in-band S11 with its blocks in place, and |S21| of 10.3 to 10.8 dB at typ (8.8 to 9.2 dB at hot).
+
 ## Model
 
 `model/sickle_lna.va` is a Verilog-A model of the whole amplifier for system simulation in place of the transistors. `make model` compiles it with OpenVAF into `build/model/sickle_lna.osdi`. In ngspice, load it with `pre_osdi build/model/sickle_lna.osdi` in the `.control` block (or `osdi` in `.spiceinit`), and place it as
 
 ```
-.model lna_fit sickle_lna gm=48.32m rt=151.4 ...
-nlna rfin out b2 b1 b0 cres vdd vss lna_fit
+.model lna_fit sickle_lna gm=51.52m rt=210.5 ...
+nlna rfin out en b2 b1 b0 cres vdd vss lna_fit
 ```
 
 | Terminal | Description |
 |---|---|
 | rfin | RF input, Lg included: connect the source and the pad capacitance directly |
-| out | output, a 1 ohm source at `vout_dc` (scaled with vdd) plus the signal |
+| out | output, a 1 ohm source at `vout_dc` (scaled with vdd) plus the signal; `vout_off` with `en` low |
+| en | enable, decided smoothly at vdd/2 like the code bits |
 | b2, b1, b0 | trim code; each bit is decided smoothly at vdd/2 |
-| cres | a voltage equal to the code's resonating capacitance in pF, for the logic testbench |
-| vdd, vss | supply; the model draws `idd` scaled with vdd |
+| cres | a voltage equal to the code's bank capacitance at the gate in pF (c0 plus the switched units), for the logic testbench |
+| vdd, vss | supply; the model draws `idd` with `en` high and `idd_off` with it low, scaled with vdd |
 
 The model reads as its equations:
 
-- Input: the series RLC of the gate node, Zin = r_in (c0 / C)^r_exp + j w l_in + 1 / (j w C), with C = c0 + b2 c_b2 + b1 c_b1 + b0 c_b0. The resistance falls as the code adds capacitance, as the transistors' does (see Input impedance per trim code).
-- Transconductor: i_x = gm (vip3 / 2) tanh(2 v_g / vip3), whose cubic term puts the two-tone IIP3 at a gate amplitude of vip3.
+- Series branch from `rfin` to the gate (Lg and CB): r_s + j w l_s + 1 / (j w c_s).
+- Shunt branch at the gate: the bank, j w C with C = c0 + b2 c_b2 + b1 c_b1 + b0 c_b0, in parallel with the input devices seen from the gate (their source inductors included) as one series r_m, l_m, c_m, and r_dc for the gate's DC level.
+- Transconductor: the gate voltage through one pole, v_p = v_g / (1 + j f / fg), then i_x = a gm (vip3 / 2) tanh(2 v_p / vip3), whose cubic term puts the two-tone IIP3 at an amplitude of vip3 at p. a is 1 with `en` high and a_off with it low.
 - Transresistance stage: v_y = i_x rt / (1 + j f / ft).
-- Follower: v_out = af v_y / (1 + j f / fo).
-- Noise: a series input noise voltage vn (white) and the thermal noise of Rf at y.
+- Follower: v_out = af v_y / (1 + j f / fo), plus vout_dc (`en` high) or vout_off (`en` low), both scaled with vdd / vdd_nom.
+- Noise: a series input noise voltage vn (white) in the series branch and the thermal noise of Rf (rf = 241 ohm) at y.
 
-The `model` testbench fits every parameter at each corner from block simulations of the transistors, with the extracted core, at the code that the trim picks:
+The `model` testbench fits every parameter at each corner from simulations of the transistors, with the extracted core, at the code that the trim picks:
 
-| Parameter | Fitted from | typ | slow | cold | fast |
-|---|---|---|---|---|---|
-| picked code | trim sweep | 3 | 3 | 3 | 4 |
-| c0 (fF) | Zin at `rfin` of all eight codes, 2.0 to 3.2 GHz | 724.5 | 756.5 | 719.0 | 697.4 |
-| c_b2, c_b1, c_b0 (fF) | the same sweep | 190.9, 94.9, 47.5 | 223.3, 111.0, 55.5 | 227.1, 112.9, 56.4 | 160.8, 79.9, 40.0 |
-| l_in (nH) | the same sweep | 4.792 | 4.793 | 4.786 | 4.803 |
-| r_in (ohm), r_exp | the same sweep | 64.73, 1.785 | 65.84, 1.676 | 65.46, 1.649 | 63.56, 1.882 |
-| gm (mS) | stage current into `x` held at AC ground, against the model's gate voltage | 48.32 | 49.48 | 49.34 | 46.17 |
-| rt (ohm), ft (GHz) | a current fed into `x`, voltage at y | 151.4, 2.157 | 161.5, 1.975 | 164.7, 2.032 | 140.1, 2.413 |
-| af, fo (GHz) | out against y in the same run | 0.730, 5.69 | 0.724, 5.85 | 0.725, 6.68 | 0.743, 5.33 |
-| vip3 (mV) | one-tone gain at -40 and -15 dBm, transient | 425.5 | 272.8 | 239.6 | 503.7 |
-| vn (nV/rtHz) | noise at `out` with a current source at `x` | 0.842 | 0.956 | 0.738 | 0.771 |
-| vout_dc (V) | operating point of `out` | 0.550 | 0.426 | 0.384 | 0.682 |
+| Parameter | Fitted from | typ | slow | cold | fast | hot |
+|---|---|---|---|---|---|---|
+| picked code | trim sweep | 3 | 3 | 3 | 4 | 4 |
+| r_s (ohm), l_s (nH), c_s (pF) | Zin at `rfin` and the gate voltage of all eight codes, 2.0 to 3.2 GHz: series part | 9.01, 6.008, 5.192 | 9.03, 6.007, 5.698 | 9.04, 6.007, 5.706 | 8.98, 6.008, 4.684 | 8.97, 6.009, 4.676 |
+| c0 (fF) | the same sweep: shunt part | 408.3 | 406.2 | 407.0 | 407.1 | 408.0 |
+| c_b2, c_b1, c_b0 (fF) | the same | 202.0, 101.2, 50.4 | 223.0, 111.8, 55.7 | 224.0, 112.3, 55.9 | 180.0, 90.1, 44.9 | 179.1, 89.7, 44.6 |
+| r_m (ohm), l_m (nH), c_m (fF) | the same | 195.5, 3.477, 587.9 | 183.5, 3.709, 598.5 | 200.3, 3.410, 606.0 | 203.7, 3.046, 586.7 | 184.2, 3.304, 598.1 |
+| gm (mS), fg (GHz) | stage current into `x` held at AC ground over the transistors' own gate voltage, 1.6 to 3.2 GHz | 51.52, 1.704 | 49.15, 1.768 | 53.20, 1.641 | 53.40, 1.656 | 48.60, 1.809 |
+| rt (ohm), ft (GHz) | a current fed into `x` with the gate held, voltage at y | 210.5, 2.368 | 232.6, 2.054 | 231.2, 2.156 | 190.3, 2.722 | 186.3, 2.557 |
+| af, fo (GHz) | out against y in the same run | 0.682, 13.64 | 0.682, 12.37 | 0.692, 13.68 | 0.683, 14.45 | 0.663, 12.44 |
+| vip3 (mV) | one-tone gain at -40 and -15 dBm, transient | 269.1 | 184.1 | 154.7 | 304.7 | 270.2 |
+| vn (nV/rtHz) | the transistors' input-referred noise at 2.44 GHz, less the source's and Rf's | 0.796 | 0.905 | 0.699 | 0.731 | 0.978 |
+| vout_dc (V), idd (mA) | operating point | 0.531, 10.30 | 0.423, 10.01 | 0.384, 10.09 | 0.573, 10.47 | 0.476, 10.11 |
+| a_off, idd_off (uA), vout_off (mV) | a -40 dBm tone with `en` low, transient | 0.0092, 0.090, 0.008 | 0.0086, 0.447, 0.010 | 0.0080, 0, 0.000 | 0.0096, 0.065, 0.005 | 0.0108, 5.115, 0.480 |
 
-The figures come from `signoff run signoff/sickle.toml` (model testbench, each corner). gm is fitted against the model's own gate voltage, so it takes in the part of the input network that the series RLC leaves out; the transistors' own gate transconductance is 29.4 mS at typical. The model's defaults are the typical fit. `idd` is not fitted: its default, 10.34 mA, is the typical supply current.
+The figures come from `signoff run signoff/sickle.toml` (model testbench, each corner, extracted core). The model's defaults are the typical fit. `idd` is the supply current of the amplifier and its bias with `en` high, reference excluded.
 
 ### How well it agrees
 
-| Check | typ | slow | cold | fast | Run |
-|---|---|---|---|---|---|
-| Gain at 2.44 GHz, transistors / model (dB) | 14.05 / 14.04 | 13.78 / 13.78 | 14.65 / 14.65 | 13.99 / 13.99 | `signoff run signoff/sickle.toml` |
-| Gain error at 2.44 GHz (dB), limit 1 | 0.0044 | 0.0044 | 0.0044 | 0.0044 | the same |
-| Least gain over the band, transistors / model (dB) | 13.85 / 13.81 | 13.57 / 13.53 | 14.45 / 14.41 | 13.80 / 13.76 | `signoff sim signoff/sickle.toml model --corner typ,slow,cold,fast` |
-| Largest gain error over the band (dB) | 0.043 | 0.039 | 0.034 | 0.042 | the same |
-| NF at 2.44 GHz, transistors / model (dB) | 2.91 / 2.92 | 3.48 / 3.50 | 2.40 / 2.41 | 2.55 / 2.57 | `signoff run signoff/sickle.toml` |
-| Largest NF over the band, transistors / model (dB) | 2.96 / 2.93 | 3.55 / 3.51 | 2.44 / 2.42 | 2.59 / 2.57 | `signoff sim signoff/sickle.toml model --corner typ,slow,cold,fast` |
-| Input resonance, all eight codes | within 0.94% | | | | `make model-curves` |
-| Re(Zin) at resonance, all eight codes (ohm) | model -2.0 to +4.1 from the transistors | | | | `make model-curves` |
-| S11 at 2.44 GHz, all eight codes | within 1.1 dB, except 1.8 dB at slow code 3 (-29.7 against -31.5 dB, a deep null) | | | | `make model-curves` |
-| IIP3 at typical, transistors / model (dBm) | -0.11 / -0.73 | | | | ip3 testbench and `make model-curves` |
+| Check | typ | slow | cold | fast | hot | Run |
+|---|---|---|---|---|---|---|
+| Gain at 2.44 GHz, transistors / model (dB) | 14.62 / 14.60 | 14.32 / 14.28 | 15.22 / 15.20 | 14.61 / 14.60 | 13.21 / 13.19 | `signoff run signoff/sickle.toml` |
+| Gain error at 2.44 GHz (dB), limit 1 | 0.022 | 0.039 | 0.014 | 0.008 | 0.017 | the same |
+| Least gain over the band, transistors / model (dB) | 14.42 / 14.40 | 14.10 / 14.06 | 15.00 / 14.99 | 14.41 / 14.40 | 13.01 / 12.99 | the same |
+| Largest gain error over the band (dB) | 0.023 | 0.041 | 0.016 | 0.010 | 0.020 | the same |
+| NF at 2.44 GHz, transistors / model (dB) | 2.80 / 2.81 | 3.38 / 3.39 | 2.32 / 2.33 | 2.45 / 2.46 | 3.70 / 3.72 | the same |
+| Largest NF over the band, transistors / model (dB) | 2.85 / 2.82 | 3.44 / 3.40 | 2.36 / 2.33 | 2.49 / 2.47 | 3.76 / 3.72 | the same |
+| Gain with `en` low at 2.44 GHz, transistors / model (dB) | -26.26 / -26.16 | -27.14 / -27.05 | -26.83 / -26.71 | -25.87 / -25.76 | -26.27 / -26.16 | the same |
+| Input resonance, all eight codes | model within 1.4% of the transistors at every corner | | | | | `make model-curves` |
+| Re(Zin) at resonance, all eight codes (ohm) | model -0.9 to +1.3 from the transistors at every corner | | | | | `make model-curves` |
+| S11 at 2.44 GHz, all eight codes | within 0.6 dB at every corner (-31.4 against -32.0 dB at slow code 3, a deep null) | | | | | `make model-curves` |
+| IIP3 at typical, transistors / model (dBm) | -0.40 / -1.51 | | | | | ip3 testbench in the sign-off run, and `make model-curves` |
 
-Read the gain error with care: the stage parameters are fitted at the picked code and at 2.44 GHz, so the model gives the transistors' gain there nearly by construction, and the 0.0044 dB shows that the fit chain is consistent, not that the model predicts. The checks that the fit does not fix are the gain and NF over the band, the input network at the seven codes other than the picked one, and the two-tone IIP3 (the third-order term is fitted to one-tone compression). ngspice's `.noise` sees the model's `white_noise` sources; the testbench checks that the model's NF is no lower than its input noise alone gives.
+The model row compares the composed model with the whole transistor amplifier. Each stage is fitted from its own block run over 1.6 to 3.2 GHz, and the input network over all eight codes, so no parameter is set to make the whole amplifier's gain come out right: the errors above are the error of the model's forms. The planted fault model_tia_pole, which drops the transresistance stage's pole from the model, reads 3.12 dB at typical (`signoff sim signoff/sickle.toml model --corner typ` on a patched copy), and the faults check of the sign-off run counts it as caught. The model's NF matches the transistors' at 2.44 GHz by the fit of vn; over the band it stays within 0.04 dB. ngspice's `.noise` sees the model's `white_noise` sources; the testbench checks that the model's NF is no lower than its input noise alone gives.
 
-The model's input 1 dB compression point is -10.2 dBm at typical. Above about -15 dBm it extrapolates the tanh of the fit: the transistors' P1dB was not simulated.
+The model's input 1 dB compression point is -10.8 dBm at typical (`make model-curves`). Above about -15 dBm it extrapolates the tanh of the fit: the transistors' P1dB was not simulated.
 
 ![Compression](plots/compression.png)
 
@@ -224,7 +260,7 @@ The trim map gives each corner's resonance and Re(Zin) for all eight codes, tran
 
 The trim register's RTL, `rtl/lna_trim_reg.sv`, is checked by the `logic` testbench in `signoff run signoff/sickle.toml`:
 
-- a self-checking bench in ngspice with the register in Icarus through d_cosim, driving the model's code inputs. It loads each of the eight codes in turn, checks the register's outputs just before each strobe (still the previous code) and after it (the new code), and checks that the model's resonating capacitance (`cres`) rises by one code step at each load: 0.7245 pF at code 0 to 1.0578 pF at code 7 in steps of 47.4 to 48.5 fF. Failures: 0.
+- a self-checking bench in ngspice with the register in Icarus through d_cosim, driving the model's code inputs. It loads each of the eight codes in turn, checks the register's outputs just before each strobe (still the previous code) and after it (the new code), and checks that the model's resonating capacitance (`cres`) rises by one code step at each load: 0.4083 pF at code 0 to 0.7619 pF at code 7 in steps of 50.4 to 50.8 fF. Failures: 0.
 - the reset test in Icarus, which checks every output after reset and counts any X or Z: 0.
 
 The model in the logic bench keeps its default, typical parameters, so the bench has no corner. Through the stock flow (`flow` testbench, same run) the register synthesises to 6 flip-flops (sg13g2_dfrbpq_1) and 2 inverters, to which the flow adds input buffers and a clock tree for each of sclk and sload, on a 142 by 145 um die (the power ring needs a 100 um core); it has no routing or DRC violation, a worst setup slack of 6.998 ns and a worst hold slack of 0.185 ns over the slow and fast corners. The DRC is the platform's deck with its density rules left out: on a die this small the 15 density results are die-level fill rules, which the register's placement inside a larger chip decides.
@@ -232,18 +268,18 @@ The model in the logic bench keeps its default, typical parameters, so the bench
 
 ## Input impedance per trim code
 
-The trim bank moves the input resonance, and with it Re(Zin). The predicted values come from `make sizing`, which solves the full small-signal input network from the gm/ID tables with the extracted wire loads, at typical. It solves Lg for a code-4 resonance at 2.44 GHz (6.35 nH), while the amplifier uses 6.0 nH. The simulated values are the transistors' at typical on the extracted core, from the model testbench's Zin sweep of all eight codes (`make model-curves`); at codes 0, 4 and 7 they equal the sparam testbench's figures in `signoff run signoff/sickle.toml` (`f0_code*_ghz`, `rezin_code*_ohm`). The model values are the typical model's, from the same command. The resonance is where Im(Zin) at `rfin`, pad capacitance included, crosses zero. The prediction is within 1.5% on resonance and 6.9% on Re(Zin); it reads low on Re(Zin) at every code.
+The trim bank moves the input resonance, and with it Re(Zin). The predicted values come from `make sizing`, which solves the full small-signal input network from the gm/ID tables with the extracted wire loads, at typical, at the drawn Lg of 6.0 nH (it also prints the Lg that would put code 4 at 2.44 GHz). The simulated values are the transistors' at typical on the extracted core, from the model testbench's Zin sweep of all eight codes (`make model-curves`); at codes 0, 4 and 7 the sparam testbench in `signoff run signoff/sickle.toml` gives the same within 0.4% on resonance and 0.7 ohm on Re(Zin) (`f0_code*_ghz`, `rezin_code*_ohm`). The model values are the typical model's, from the same command. The resonance is where Im(Zin) at `rfin`, pad capacitance included, crosses zero. The prediction reads 1.7 to 4.9% high on resonance and 8.1 to 10.3% low on Re(Zin) at every code; the design review (finding D5) has the comparison at codes 0, 4 and 7 against the sparam testbench.
 
 | Code | Predicted resonance (GHz) | Simulated resonance (GHz) | Model resonance (GHz) | Predicted Re(Zin) (ohm) | Simulated Re(Zin) (ohm) | Model Re(Zin) (ohm) |
 |---|---|---|---|---|---|---|
-| 0 | 2.885 | 2.851 | 2.829 | 58.4 | 62.7 | 65.6 |
-| 1 | 2.745 | 2.725 | 2.714 | 52.3 | 56.0 | 58.4 |
-| 2 | 2.627 | 2.621 | 2.615 | 47.5 | 50.5 | 52.3 |
-| 3 | 2.529 | 2.530 | 2.529 | 43.5 | 46.1 | 47.3 |
-| 4 | 2.440 | 2.453 | 2.450 | 40.2 | 42.3 | 42.8 |
-| 5 | 2.365 | 2.386 | 2.381 | 37.4 | 39.4 | 39.1 |
-| 6 | 2.298 | 2.326 | 2.319 | 35.0 | 36.8 | 35.8 |
-| 7 | 2.239 | 2.272 | 2.261 | 33.0 | 34.5 | 33.0 |
+| 0 | 3.006 | 2.866 | 2.848 | 57.4 | 63.9 | 64.5 |
+| 1 | 2.854 | 2.737 | 2.731 | 51.4 | 57.1 | 57.4 |
+| 2 | 2.727 | 2.629 | 2.630 | 46.7 | 51.5 | 51.7 |
+| 3 | 2.622 | 2.537 | 2.542 | 42.7 | 47.0 | 47.0 |
+| 4 | 2.528 | 2.459 | 2.464 | 39.6 | 43.2 | 43.2 |
+| 5 | 2.449 | 2.391 | 2.394 | 36.8 | 40.2 | 39.9 |
+| 6 | 2.377 | 2.330 | 2.331 | 34.5 | 37.5 | 37.2 |
+| 7 | 2.315 | 2.275 | 2.275 | 32.4 | 35.3 | 34.8 |
 
 Re(Zin) falls as the code rises, because the bank's capacitance is shunt capacitance at the gate node and divides Re(Zin) as Cgd does in the Cgd-aware form below.
 
@@ -254,21 +290,23 @@ The design follows the symmetric amplifier of *Some Design Aspects on RF CMOS LN
 | Change | 0.35 um design | This design | Reason |
 |---|---|---|---|
 | Source inductors | one coupled pair in a transformer layout (sections 2.2.2 and 2.2.4) | two separate, uncoupled inductors, Lsn to vss and Lsp to vdd, 3.46 nH each | The PDK has no inductor model, so a coupling factor could not be simulated or verified. Each inductor is sized for its own half of the inverter. |
-| Second stage | tuned common-gate current follower with an LC tank (section 2.5) | shunt-feedback transresistance stage (MN2, MP2, Rf = 210 ohm) | A complementary current follower cannot be stacked on the inverter (section 2.2.3), so it needs its own current in either form. The feedback stage needs no fourth inductor, its gain is set by Rf rather than by a tank's Q, and its input impedance stays near 23 - 8j ohm at typical, which keeps the Miller factor on the inverter's Cgd low. Section 2.7.2 reports that a large tank resistance raised the current follower's input impedance and cost gain. |
+| Second stage | tuned common-gate current follower with an LC tank (section 2.5) | shunt-feedback transresistance stage (MN2, MP2, Rf = 241 ohm) | A complementary current follower cannot be stacked on the inverter (section 2.2.3), so it needs its own current in either form. The feedback stage needs no fourth inductor, its gain is set by Rf rather than by a tank's Q, and its input impedance stays near 23 - 8j ohm at typical, which keeps the Miller factor on the inverter's Cgd low. Section 2.7.2 reports that a large tank resistance raised the current follower's input impedance and cost gain. |
 | Input DC block and bias | outside the small-signal analysis (section 2.2.3 mentions individual biasing of the two transistors) | CB (5.0 pF) between `rf` and `g`, and a replica bias that sets each half's gate through 20 kohm rhigh resistors | The 50 ohm source is a DC path to ground through Lg. The replicas, each held by a servo loop, set 4 mA in each half from the 100 uA reference at every corner. |
-| Trim bank | none | 3-bit cap_cmim bank on `g`, switched by sg13_lv NMOS | The gate node's capacitance includes Miller-scaled Cgd and wiring, which moved the resonance by about 10% between the schematic and the extracted core. The bank moves the resonance by 16.2% up and 7.41% down from mid code on the extracted core at typical. |
-| Follower | DC-coupled common-drain follower on the tank (section 2.6) | follower AC-coupled by CC3 (2.0 pF), with its gate biased separately | At 1.2 V a DC-coupled follower would put `out` one VGS below `y` (0.61 V at typical), which leaves its current sink no room. AC coupling lets the bias put `out` at 0.38 to 0.68 V over the corners. |
+| Trim bank | none | 3-bit cap_cmim bank on `g`, switched by sg13_lv NMOS | The gate node's capacitance includes Miller-scaled Cgd and wiring, which moved the resonance by about 10% between the schematic and the extracted core. The bank moves the resonance by 16.4% up and 7.45% down from mid code on the extracted core at typical. |
+| Follower | DC-coupled common-drain follower on the tank (section 2.6) | follower AC-coupled by CC3 (2.0 pF), with its gate biased separately | At 1.2 V a DC-coupled follower would put `out` one VGS below `y` (0.61 V at typical), which leaves its current sink no room. AC coupling lets the bias put `out` at 0.38 to 0.57 V over the corners, with a clamp from above that keeps it under 0.59 V at the high supply hot. |
 | Re(Zin) design form | Rin = gm Ls / (Cgs (1 + Cgd/Cgs)^2), equation 2.66 and 2.116 | the full small-signal input network, with the equation printed as a reference column | Cgd is about 0.55 of Cgs in this PDK, mostly overlap, and the transresistance stage multiplies it by about 2.7. With w gm Ls near 2.3 the simple form was 30% off. |
 
-Section 2.4.1.3 already warns that Cgd can reach 1/5 to 1/7 of Cgs in smaller processes and lower Rin by up to 30%. In SG13G2 the ratio is larger still, so the design sizes on the whole network. Table 2.4 reports a simulated gain of 28.4 dBV and an IP3 of -18.7 dBm for the 0.35 um symmetric amplifier. This design gives 13.57 to 14.45 dB from half the source EMF and an IIP3 of -3.44 dBm or more on the extracted core. Because the two gains are defined differently, compare them only as an indication.
+Section 2.4.1.3 already warns that Cgd can reach 1/5 to 1/7 of Cgs in smaller processes and lower Rin by up to 30%. In SG13G2 the ratio is larger still, so the design sizes on the whole network. Table 2.4 reports a simulated gain of 28.4 dBV and an IP3 of -18.7 dBm for the 0.35 um symmetric amplifier. This design gives 13.01 to 15.00 dB from half the source EMF and an IIP3 of -3.41 dBm or more on the extracted core. Because the two gains are defined differently, compare them only as an indication.
 
 ## Open items
 
 | Item | Reason |
 |---|---|
-| Planted fault servo_comp_cap is not caught | The MP1 servo's compensation capacitor typed 0.54 pF in place of 5.4 pF leaves that loop at 51.7 degrees at fast, above the 45 degrees of the servo row, so no row sees it. It stays a listed miss in `signoff/pending`. |
-| NF stretch goal (3.5 dB) at slow | The extracted core gives 3.55 dB at slow. The stretch goal gates nothing. |
+| Planted fault servo_comp_cap is not caught | The MP1 servo's compensation capacitor typed at w=7.5u in place of 75u (6.2 pF in all in place of 13.8 pF) leaves that loop at 46.9 degrees at fast and 57.4 degrees at typical, above the 45 degrees of the servo row, so no row sees it. The 10 kohm in the servo's PMOS source sets much of the loop's damping. It stays a listed miss in `signoff/pending`. |
+| NF stretch goal (3.5 dB) at hot | The extracted core gives 3.76 dB at hot and 3.44 dB or less elsewhere. The stretch goal gates nothing; three attempts are in doc/design_notes.md. |
+| Supply power at fast | 13.95 mW at fast, 1.32 V; the specification states the 13 mW at typical, where it is 12.48 mW. |
 | Density rules of the register's DRC | The flow's DRC runs the platform's deck without its density rules: on the register's own small die they are die-level fill results that the chip around it decides. |
 | rst_n low pulse width | The flow's constraints time no low pulse on rst_n; the 10 ns in the serial timing table is a recommendation. |
-| Model transistor P1dB, model band S11 | The model's P1dB (-10.2 dBm) lies beyond the -15 dBm to which its third-order term is fitted, and no transistor P1dB was simulated. The model testbench computes no in-band S11 of the model. |
-| Model supply current | `idd` is the typical supply current at every corner; it is not fitted. |
+| Model P1dB, model band S11, input match with `en` low | The model's P1dB lies beyond the -15 dBm to which its third-order term is fitted, and no transistor P1dB was simulated. The model testbench computes no in-band S11 of the model. The input match with `en` low was not simulated. |
+| Touchstone noise data | The views carry no noise parameters; ngspice gives NF from one source impedance only. |
+| The mixer | The quadrature passive mixer that the amplifier drives is not built yet. |

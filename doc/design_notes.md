@@ -264,4 +264,16 @@ The planted model_tia_pole fault (the transresistance pole dropped from the mode
 
 ## Supply bench time in the faults check
 
-The faults check runs the slow_gate_resistor copy's supply bench at five corners one after another, each about 224 s of wall time (402 s of CPU at typ) with its 2 us fine run and 34 us long run side by side, about 19 minutes in all. The ramp is now 200 ns in place of 1 us, the fine run covers the ramp and 1 us after it, and the idle, standby and wake-up steps move 6 us earlier (sleep at 14 us, stop at 28 us). A faster ramp is the harder case for start-up, since less settling happens under it; the start-up window still reaches 14 us, past the row's 10 us, so that a node still drifting at 10 us reads as late. On the extracted core (`signoff sim signoff/sickle.toml supply --corner typ,slow,cold,fast,hot`) start-up went from 1.46 to 1.76 us at typ and from 2.38 to 2.61 us at cold, the worst corner; power, standby current and wake-up were unchanged to four digits. The five corners took 1728 s of CPU in place of about 2010 s. A tighter step cap was tried on the long run (20 ns in place of 5 ns): it halved that run, but gear integration at 20 ns damps a 200 MHz mode and could hide wake-up ringing, so it was not taken.
+The faults check runs the slow_gate_resistor copy's supply bench at five corners one after another, each about 224 s of wall time (402 s of CPU at typ) with its 2 us fine run and 34 us long run side by side, about 19 minutes in all.
+
+- First attempt: a 200 ns ramp in place of 1 us, the fine run over the ramp and 1 us after it, and the idle, standby and wake-up steps 6 us earlier (sleep at 14 us, stop at 28 us). The five corners took 1728 s of CPU, and a clean-clone CI passed in 33 minutes with a faults check of 831 s. But start-up was then judged against each node's value at 14 us in place of 20 us, so a slow tail read earlier: the slow_gate_resistor copy read 7.34 to 13.34 us over the corners with 3 of 5 above the row (9.79 us at typ), where the 20 us reference had given 7.67 to 17.36 us with 4 of 5 above it. A shorter judging window is a weaker check, so this was not kept.
+- A tighter step cap on the long run (20 ns in place of 5 ns) halved that run, but gear integration at 20 ns damps a 200 MHz mode and could hide wake-up ringing, so it was not taken.
+- Kept: the 200 ns ramp and the 1.2 us fine run, with the long run split into two runs side by side with the fine one. The idle run goes to 20 us, and start-up is judged against each node's value there, as before. The sleep run lowers `en` at 10 us, once a circuit that meets the 10 us start-up row has settled, averages the standby current over 13 to 16 us, raises `en` at 16 us and stops at 24 us; the register's bits are checked at the end of both. A faster ramp is the harder case for start-up, since less settling happens under it. On the extracted core (`signoff sim signoff/sickle.toml supply --corner typ,slow,cold,fast,hot`) start-up went from 1.46 to 1.76 us at typ and from 2.38 to 2.61 us at cold, the worst corner, and power, standby current and wake-up were unchanged to four digits. The slow_gate_resistor copy reads 10.41 us at typ and 18.10 us at cold (`signoff sim signoff/sickle.toml supply --corner typ,cold` on a patched copy). At typ alone the bench now takes 390 s of CPU and 173 s of wall time (`/usr/bin/time signoff sim signoff/sickle.toml supply --corner typ`), against 402 s and 224 s before; the fine run, 153 s, is the longest of the three.
+
+## Touchstone views with no point in the band
+
+The first views took only the sparam bench's wide sweep, 25 points a decade from 0.1 to 10 GHz, so the nearest points to the band were 2.29 and 2.51 GHz and no point lay inside 2.40 to 2.48 GHz; a system simulation would have interpolated the input match across its resonance. The bench's narrow sweep (2.0 to 3.6 GHz in 10 MHz steps) now writes all four S-parameters, and `make views` merges it into the wide one: 212 points, 9 in the band. The bench's figures do not change, since they read S11 of the narrow sweep as before. In band the views give a worst |S11| within 0.2 dB of the bench's at each corner (`make views`).
+
+## CI time with the hot corner and power-down
+
+A clean-clone `.ci/run` of f45c13f passed in 33 min 9 s, with 10825 s of user and 118 s of system time (182 CPU-minutes, `/usr/bin/time`). The sickle run's spec check took 1071 s and its faults check 831 s; before the supply bench's shorter ramp and timeline the faults check took 1132 s (design notes, Supply bench time in the faults check). The faults check runs each fault's named row alone, one corner at a time, so slow_gate_resistor's five supply runs (about 2.6 minutes each) and model_tia_pole's five model runs set its length. The run is 3 minutes over the 30-minute aim and 18 CPU-minutes under the 200 that a 2-core machine allows in 120 minutes. That run had the first attempt's supply bench, not the three-run form kept after it.

@@ -12,6 +12,7 @@ The Verilog-A model (model/sickle_lna.va) is fitted by the `model` bench at each
 | model | slow | `signoff sim signoff/sickle.toml model --corner slow --samples 0 -j 1 --out build/work/model/curves/model_slow` | ran |
 | model | cold | `signoff sim signoff/sickle.toml model --corner cold --samples 0 -j 1 --out build/work/model/curves/model_cold` | ran |
 | model | fast | `signoff sim signoff/sickle.toml model --corner fast --samples 0 -j 1 --out build/work/model/curves/model_fast` | ran |
+| model | hot | `signoff sim signoff/sickle.toml model --corner hot --samples 0 -j 1 --out build/work/model/curves/model_hot` | ran |
 | ip3 | typ | `signoff sim signoff/sickle.toml ip3 --corner typ --samples 0 -j 1 --out build/work/model/curves/ip3_typ` | ran |
 
 signoff reported "Schematic of inductor_q10, lna_bias", so lna_core was simulated from its extracted layout.
@@ -20,30 +21,31 @@ signoff reported "Schematic of inductor_q10, lna_bias", so lna_core was simulate
 
 | Corner | Code | Gain, transistors (dB) | Gain, model (dB) | Error (dB) | gm (mS) | rt (ohm) | Follower gain | NF, transistors (dB) | NF, model (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 3 | 14.05 | 14.04 | 0.004 | 48.3 | 151.4 | 0.730 | 2.91 | 2.92 |
-| slow | 3 | 13.78 | 13.78 | 0.004 | 49.5 | 161.5 | 0.724 | 3.48 | 3.50 |
-| cold | 3 | 14.65 | 14.65 | 0.004 | 49.3 | 164.7 | 0.725 | 2.40 | 2.41 |
-| fast | 4 | 13.99 | 13.99 | 0.004 | 46.2 | 140.1 | 0.743 | 2.55 | 2.57 |
+| typ | 3 | 14.62 | 14.60 | 0.022 | 51.5 | 210.5 | 0.682 | 2.80 | 2.81 |
+| slow | 3 | 14.32 | 14.28 | 0.039 | 49.1 | 232.6 | 0.682 | 3.38 | 3.39 |
+| cold | 3 | 15.22 | 15.20 | 0.014 | 53.2 | 231.2 | 0.692 | 2.32 | 2.33 |
+| fast | 4 | 14.61 | 14.60 | 0.008 | 53.4 | 190.3 | 0.683 | 2.45 | 2.46 |
+| hot | 4 | 13.21 | 13.19 | 0.017 | 48.6 | 186.3 | 0.663 | 3.70 | 3.72 |
 
 Gain and NF are taken at 2.44 GHz, and NF is referred to a 290 K source.
 
 ## Compression at the typical corner
 
-The model's input 1 dB compression point is -10.2 dBm and its two-tone IIP3 is -0.73 dBm, with tones at 2.43 and 2.45 GHz at -30 dBm each. The ip3 bench gives -0.11 dBm on the transistors, so the model is -0.62 dB off. The model's third-order term is fitted to the transistors' one-tone compression between -40 and -15 dBm, so the two-tone figure checks it.
+The model's input 1 dB compression point is -10.8 dBm and its two-tone IIP3 is -1.51 dBm, with tones at 2.43 and 2.45 GHz at -40 dBm each. The ip3 bench gives -0.40 dBm on the transistors, so the model is -1.11 dB off. The model's third-order term is fitted to the transistors' one-tone compression between -40 and -15 dBm, so the two-tone figure checks it.
 
 | Input (dBm) | Model gain (dB) |
 |---|---|
-| -40 | 14.01 |
-| -36 | 14.01 |
-| -32 | 14.01 |
-| -28 | 13.99 |
-| -24 | 13.97 |
-| -20 | 13.90 |
-| -16 | 13.73 |
-| -12 | 13.34 |
-| -8 | 12.46 |
-| -4 | 10.75 |
-| 0 | 8.05 |
+| -40 | 14.49 |
+| -36 | 14.49 |
+| -32 | 14.48 |
+| -28 | 14.47 |
+| -24 | 14.44 |
+| -20 | 14.36 |
+| -16 | 14.17 |
+| -12 | 13.72 |
+| -8 | 12.74 |
+| -4 | 10.88 |
+| 0 | 8.04 |
 
 ![Compression](plots/compression.png)
 
@@ -55,54 +57,67 @@ Each corner's model is its own fit. The resonance is where Im(Zin) rises through
 
 | Code | Resonance, transistors (GHz) | Resonance, model (GHz) | Re(Zin), transistors (ohm) | Re(Zin), model (ohm) | S11, transistors (dB) | S11, model (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 2.851 | 2.829 | 62.7 | 65.6 | -13.4 | -13.4 |
-| 1 | 2.725 | 2.714 | 56.0 | 58.4 | -16.3 | -16.4 |
-| 2 | 2.621 | 2.615 | 50.5 | 52.3 | -20.2 | -20.5 |
-| 3 | 2.530 | 2.529 | 46.1 | 47.3 | -23.8 | -24.5 |
-| 4 | 2.453 | 2.450 | 42.3 | 42.8 | -21.6 | -22.2 |
-| 5 | 2.386 | 2.381 | 39.4 | 39.1 | -18.0 | -18.1 |
-| 6 | 2.326 | 2.319 | 36.8 | 35.8 | -15.1 | -15.1 |
-| 7 | 2.272 | 2.261 | 34.5 | 33.0 | -13.0 | -12.9 |
+| 0 | 2.866 | 2.848 | 63.9 | 64.5 | -13.1 | -13.2 |
+| 1 | 2.737 | 2.731 | 57.1 | 57.4 | -15.8 | -15.9 |
+| 2 | 2.629 | 2.630 | 51.5 | 51.7 | -19.5 | -19.5 |
+| 3 | 2.537 | 2.542 | 47.0 | 47.0 | -23.7 | -23.4 |
+| 4 | 2.459 | 2.464 | 43.2 | 43.2 | -22.6 | -22.6 |
+| 5 | 2.391 | 2.394 | 40.2 | 39.9 | -18.9 | -18.7 |
+| 6 | 2.330 | 2.331 | 37.5 | 37.2 | -15.8 | -15.5 |
+| 7 | 2.275 | 2.275 | 35.3 | 34.8 | -13.5 | -13.2 |
 
 ### slow
 
 | Code | Resonance, transistors (GHz) | Resonance, model (GHz) | Re(Zin), transistors (ohm) | Re(Zin), model (ohm) | S11, transistors (dB) | S11, model (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 2.799 | 2.773 | 65.2 | 66.7 | -14.2 | -14.2 |
-| 1 | 2.661 | 2.648 | 57.6 | 59.0 | -18.1 | -18.2 |
-| 2 | 2.549 | 2.542 | 51.6 | 52.7 | -24.9 | -25.1 |
-| 3 | 2.455 | 2.451 | 46.9 | 47.4 | -29.7 | -31.5 |
-| 4 | 2.375 | 2.368 | 42.9 | 42.9 | -21.0 | -21.4 |
-| 5 | 2.306 | 2.296 | 39.7 | 39.0 | -16.6 | -16.7 |
-| 6 | 2.245 | 2.231 | 37.0 | 35.7 | -13.8 | -13.9 |
-| 7 | 2.190 | 2.172 | 34.7 | 32.9 | -11.9 | -11.8 |
+| 0 | 2.816 | 2.778 | 66.5 | 67.7 | -13.8 | -14.0 |
+| 1 | 2.673 | 2.659 | 58.9 | 59.5 | -17.3 | -17.5 |
+| 2 | 2.558 | 2.556 | 52.7 | 53.0 | -23.3 | -23.4 |
+| 3 | 2.462 | 2.467 | 47.9 | 47.9 | -32.0 | -31.4 |
+| 4 | 2.381 | 2.388 | 43.8 | 43.6 | -22.5 | -22.5 |
+| 5 | 2.311 | 2.318 | 40.6 | 40.1 | -17.5 | -17.3 |
+| 6 | 2.249 | 2.254 | 37.8 | 37.1 | -14.5 | -14.2 |
+| 7 | 2.193 | 2.197 | 35.5 | 34.6 | -12.3 | -12.0 |
 
 ### cold
 
 | Code | Resonance, transistors (GHz) | Resonance, model (GHz) | Re(Zin), transistors (ohm) | Re(Zin), model (ohm) | S11, transistors (dB) | S11, model (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 2.872 | 2.845 | 62.8 | 66.4 | -13.2 | -13.1 |
-| 1 | 2.723 | 2.710 | 55.7 | 58.4 | -16.5 | -16.5 |
-| 2 | 2.602 | 2.596 | 49.9 | 51.8 | -21.2 | -21.6 |
-| 3 | 2.500 | 2.497 | 45.4 | 46.4 | -24.8 | -25.9 |
-| 4 | 2.415 | 2.409 | 41.6 | 41.8 | -20.5 | -21.0 |
-| 5 | 2.342 | 2.333 | 38.6 | 38.0 | -16.5 | -16.7 |
-| 6 | 2.277 | 2.264 | 36.0 | 34.7 | -13.8 | -13.8 |
-| 7 | 2.218 | 2.202 | 33.8 | 31.8 | -11.8 | -11.7 |
+| 0 | 2.893 | 2.862 | 63.6 | 64.9 | -12.7 | -12.9 |
+| 1 | 2.739 | 2.727 | 56.4 | 57.1 | -15.8 | -16.0 |
+| 2 | 2.615 | 2.613 | 50.7 | 51.0 | -20.2 | -20.3 |
+| 3 | 2.511 | 2.516 | 46.1 | 46.1 | -24.7 | -24.4 |
+| 4 | 2.424 | 2.431 | 42.3 | 42.1 | -21.4 | -21.3 |
+| 5 | 2.350 | 2.355 | 39.2 | 38.7 | -17.3 | -17.0 |
+| 6 | 2.283 | 2.288 | 36.6 | 35.9 | -14.3 | -14.0 |
+| 7 | 2.224 | 2.227 | 34.3 | 33.5 | -12.2 | -11.9 |
 
 ### fast
 
 | Code | Resonance, transistors (GHz) | Resonance, model (GHz) | Re(Zin), transistors (ohm) | Re(Zin), model (ohm) | S11, transistors (dB) | S11, model (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 2.890 | 2.875 | 60.3 | 64.4 | -12.7 | -12.7 |
-| 1 | 2.779 | 2.771 | 54.5 | 57.8 | -14.8 | -14.9 |
-| 2 | 2.683 | 2.681 | 49.5 | 52.2 | -17.3 | -17.5 |
-| 3 | 2.600 | 2.601 | 45.5 | 47.4 | -19.6 | -20.0 |
-| 4 | 2.527 | 2.528 | 42.1 | 43.2 | -20.0 | -20.5 |
-| 5 | 2.464 | 2.464 | 39.3 | 39.6 | -18.4 | -18.6 |
-| 6 | 2.406 | 2.404 | 36.8 | 36.5 | -16.2 | -16.2 |
-| 7 | 2.353 | 2.350 | 34.7 | 33.7 | -14.2 | -14.1 |
+| 0 | 2.904 | 2.897 | 61.5 | 61.7 | -12.4 | -12.4 |
+| 1 | 2.790 | 2.789 | 55.5 | 55.6 | -14.5 | -14.4 |
+| 2 | 2.692 | 2.694 | 50.5 | 50.6 | -16.9 | -16.8 |
+| 3 | 2.607 | 2.611 | 46.4 | 46.5 | -19.4 | -19.3 |
+| 4 | 2.533 | 2.537 | 42.9 | 43.0 | -20.4 | -20.4 |
+| 5 | 2.469 | 2.470 | 40.1 | 40.0 | -19.1 | -19.0 |
+| 6 | 2.411 | 2.409 | 37.6 | 37.4 | -16.8 | -16.7 |
+| 7 | 2.357 | 2.354 | 35.5 | 35.2 | -14.8 | -14.6 |
+
+### hot
+
+| Code | Resonance, transistors (GHz) | Resonance, model (GHz) | Re(Zin), transistors (ohm) | Re(Zin), model (ohm) | S11, transistors (dB) | S11, model (dB) |
+|---|---|---|---|---|---|---|
+| 0 | 2.822 | 2.808 | 64.3 | 64.8 | -13.7 | -13.8 |
+| 1 | 2.717 | 2.713 | 58.2 | 58.4 | -16.2 | -16.2 |
+| 2 | 2.628 | 2.628 | 53.0 | 53.2 | -19.6 | -19.5 |
+| 3 | 2.549 | 2.553 | 48.8 | 48.8 | -23.7 | -23.5 |
+| 4 | 2.481 | 2.486 | 45.1 | 45.1 | -24.7 | -24.6 |
+| 5 | 2.422 | 2.424 | 42.1 | 42.0 | -21.3 | -21.1 |
+| 6 | 2.367 | 2.368 | 39.5 | 39.2 | -17.9 | -17.7 |
+| 7 | 2.318 | 2.317 | 37.3 | 36.8 | -15.4 | -15.2 |
 
 ![Trim map](plots/trim_map.png)
 
-The whole run took 11.5 minutes.
+The whole run took 13.9 minutes.
