@@ -6,21 +6,19 @@ from sickle import bench, nodeset, serial, settle, spice
 from sickle.raw import read_raw
 
 # A 200 ns ramp, harder on start-up than a slow one, since less of the settling happens under it.
-# Start-up is timed from its end, against each node's value at IDLE_STOP_S, 20 us, twice the
-# start-up row's 10 us, so that a slow tail reads against a value near its final one
+# Start-up is timed from its end, against each node's value at SLEEP_S, 20 us, twice the start-up
+# row's 10 us, so that a slow tail reads against a value near its final one
 RAMP_S = 0.2e-6
 FINE_STOP_S = RAMP_S + 1e-6
-IDLE_STOP_S = 20e-6
 IDLE_WINDOW_S = (18e-6, 20e-6)
 SETTLE_VOLTS = 1e-3
 
-# Power-down, in a run of its own beside the idle run: en falls once a circuit that meets the
-# start-up row has settled, the standby current is averaged once the bias has discharged, then
-# en rises and the nodes settle again
-SLEEP_S = 10e-6
-STANDBY_WINDOW_S = (13e-6, 16e-6)
-WAKE_S = 16e-6
-SLEEP_STOP_S = 24e-6
+# Power-down: en falls after the idle window, the standby current is averaged once the bias has
+# discharged, then en rises and the nodes settle again
+SLEEP_S = 20e-6
+STANDBY_WINDOW_S = (23e-6, 26e-6)
+WAKE_S = 26e-6
+STOP_S = 34e-6
 EN_EDGE_S = 2e-9
 
 # Load the code right after the ramp, on a 100 MHz serial clock that the 200 ps step resolves
@@ -34,24 +32,22 @@ SETTLE_NODES = [
     "xdut.xamp.xcore.bank_n2a", "xdut.xamp.xcore.bank_n2b", "xdut.xamp.xcore.bank_n2c",
     "xdut.xamp.xcore.bank_n2d",
 ]
-RUNS = ("fine", "idle", "sleep")
 
 
-def enable_pwl(sleep):
-    """en with the supply ramp; in the sleep run low from SLEEP_S and high again from WAKE_S, with real edges."""
-    points = [(0, "0"), (RAMP_S, "{vdd}")]
-    if sleep:
-        points += [(SLEEP_S, "{vdd}"), (SLEEP_S + EN_EDGE_S, "0"), (WAKE_S, "0"), (WAKE_S + EN_EDGE_S, "{vdd}")]
+def enable_pwl():
+    """en with the supply ramp, low from SLEEP_S, high again from WAKE_S, with a real edge each way."""
+    points = [(0, "0"), (RAMP_S, "{vdd}"), (SLEEP_S, "{vdd}"), (SLEEP_S + EN_EDGE_S, "0"),
+              (WAKE_S, "0"), (WAKE_S + EN_EDGE_S, "{vdd}")]
     return " ".join(f"{time:g} {level}" for time, level in points)
 
 
-def circuit(code, sleep=False):
+def circuit(code):
     lines = [
         "xdut rfin out iref en b2 b1 b0 vdd 0 lna_top",
         "* supply and reference ramp; DC values serve the .op check",
         f"vdd vdd 0 dc {{vdd}} pwl(0 0 {RAMP_S:g} {{vdd}})",
         f"iref vdd iref dc {bench.IREF_AMPS:g} pwl(0 0 {RAMP_S:g} {bench.IREF_AMPS:g})",
-        f"ven nen 0 dc {{vdd}} pwl({enable_pwl(sleep)})",
+        f"ven nen 0 dc {{vdd}} pwl({enable_pwl()})",
         "ren nen en 1k",
     ]
     lines += serial.register_lines(code, LOAD)
@@ -74,32 +70,20 @@ def fine_control():
     return "\n".join(lines) + "\n"
 
 
-def register_lines():
-    """Print the register's outputs at the end of a run."""
-    lines = []
+def long_control():
+    """Ramp, idle, standby and wake, with the register's outputs at the end."""
+    lines = [".control", f"tran 5n {STOP_S:g} 0 5n", f"write long.raw {probes()}"]
     for bit in serial.BITS:
         lines += [f"let reg_{bit} = v({bit})[length(v({bit})) - 1]", f"print reg_{bit}"]
-    return lines
 
-
-def idle_control():
-    """Ramp and idle, with the idle power averaged at its end, reference and register included."""
+    # Average the idle power, reference and register included
     start, stop = IDLE_WINDOW_S
-    lines = [".control", f"tran 5n {IDLE_STOP_S:g} 0 5n", f"write idle.raw {probes()}"] + register_lines()
     lines += [
         "let supply_power = -i(vdd) * v(vdd)",
         f"meas tran power_w avg supply_power from={start:g} to={stop:g}",
         "let power_mw = power_w * 1000",
         "print power_mw",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
-
-
-def sleep_control():
-    """Ramp, standby and wake, with the register's outputs at the end."""
-    lines = [".control", f"tran 5n {SLEEP_STOP_S:g} 0 5n", f"write sleep.raw {probes()}"] + register_lines()
 
     # Average the standby current from vdd, less the reference current that the iref source draws from it
     start, stop = STANDBY_WINDOW_S
@@ -121,9 +105,8 @@ def probes():
 
 
 def simulate(name, code):
-    control = {"fine": fine_control, "idle": idle_control, "sleep": sleep_control}[name]()
-    deck = spice.deck_head(f"supply {name}") + circuit(code, sleep=name == "sleep") + control
-    return spice.run(deck, name)
+    control = fine_control() if name == "fine" else long_control()
+    return spice.run(spice.deck_head(f"supply {name}") + circuit(code) + control, name)
 
 
 def main():
@@ -131,39 +114,36 @@ def main():
     report, _ = bench.trim_sweep("supply trim sweep", nodesets)
     code = report["code"]
 
-    # Run the three transients at once; each starts from the same zero-supply state
-    with concurrent.futures.ThreadPoolExecutor(len(RUNS)) as pool:
-        fine_log, idle_log, sleep_log = pool.map(simulate, RUNS, [code] * len(RUNS))
+    # Run the fine and the long transient at once; both start from the same zero-supply state
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        fine_log, long_log = pool.map(simulate, ("fine", "long"), (code, code))
     bench.check_op(fine_log)
 
-    # The register holds its code through the idle run and through standby
-    bits = [f"reg_{bit}" for bit in serial.BITS]
-    idle = spice.values(idle_log, ["power_mw"] + bits)
-    asleep = spice.values(sleep_log, ["standby_ua", "standby_peak_ua"] + bits)
-    for found in (idle, asleep):
-        serial.check_bits(code, {bit: found[f"reg_{bit}"] for bit in serial.BITS}, bench.supply())
+    names = ["power_mw", "standby_ua", "standby_peak_ua"] + [f"reg_{bit}" for bit in serial.BITS]
+    found = spice.values(long_log, names)
+    serial.check_bits(code, {bit: found[f"reg_{bit}"] for bit in serial.BITS}, bench.supply())
 
-    # Settle of each node from the end of the ramp, against its value at the end of the idle run
+    # Settle of each node against its value at the end of the long run, from the end of the ramp
     folder = spice.run_dir()
-    fine, late, slept = (read_raw(folder / f"{name}.raw") for name in RUNS)
+    fine, late = read_raw(folder / "fine.raw"), read_raw(folder / "long.raw")
     nodes = {node: [(run.scale, run[f"v({node})"]) for run in (fine, late)] for node in SETTLE_NODES}
-    worst, times = settle.worst_settle(nodes, SETTLE_VOLTS, RAMP_S, stop=IDLE_STOP_S)
+    worst, times = settle.worst_settle(nodes, SETTLE_VOLTS, RAMP_S, stop=SLEEP_S)
     for node, seconds in times.items():
         print(f"settle {node} {seconds * 1e6:.4f} us", flush=True)
     print(f"slowest node {worst}", flush=True)
 
-    # Wake-up: the same nodes and tolerance, from en rising, against their values at the end of the sleep run
-    wake = {node: [(slept.scale, slept[f"v({node})"])] for node in SETTLE_NODES}
+    # Wake-up: the same nodes and tolerance, from en rising
+    wake = {node: [(late.scale, late[f"v({node})"])] for node in SETTLE_NODES}
     wake_worst, wake_times = settle.worst_settle(wake, SETTLE_VOLTS, WAKE_S)
     for node, seconds in wake_times.items():
         print(f"wake {node} {seconds * 1e6:.4f} us", flush=True)
     print(f"slowest node to wake {wake_worst}", flush=True)
-    print(f"standby peak {asleep['standby_peak_ua']:.4g} uA", flush=True)
+    print(f"standby peak {found['standby_peak_ua']:.4g} uA", flush=True)
 
     bench.figure("code", code)
     bench.figure("settle_us", times[worst] * 1e6)
-    bench.figure("power_mw", idle["power_mw"])
-    bench.figure("standby_ua", asleep["standby_ua"])
+    bench.figure("power_mw", found["power_mw"])
+    bench.figure("standby_ua", found["standby_ua"])
     bench.figure("wake_us", wake_times[wake_worst] * 1e6)
 
 

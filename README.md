@@ -24,7 +24,7 @@ sickle-front is a 2.4 GHz low-noise amplifier for the receiver of a wearable pat
 
 ## Results
 
-All figures in this section come from one `signoff run signoff/sickle.toml` at five corners (commit f45c13f, a clean clone with `.ci/run`), which simulates lna_core from its extracted layout (Magic, capacitance only) and the bias, the three inductors and, in the tran and supply benches, the trim register from their SPICE netlists. Every row was met; the NF stretch goal is missed at hot. After that run the supply bench's long transient was split into an idle run and a sleep run side by side (design notes, Supply bench time in the faults check); `signoff sim signoff/sickle.toml supply --corner typ,slow,cold,fast,hot` on the split bench gave the same power, start-up, standby and wake-up figures to four digits. The headroom row is the one row taken on the schematic netlists, since a capacitance-only extraction leaves DC unchanged.
+All figures in this section come from one `signoff run signoff/sickle.toml` at five corners (commit f45c13f, a clean clone with `.ci/run`), which simulates lna_core from its extracted layout (Magic, capacitance only) and the bias, the three inductors and, in the tran and supply benches, the trim register from their SPICE netlists. Every row was met; the NF stretch goal is missed at hot. After that run the supply bench's long run went back to 20 us of idle before standby, so that start-up is judged against each node's value at 20 us as before (design notes, Supply bench time in the faults check); `signoff sim signoff/sickle.toml supply` at the five corners on the final bench gave the same power, start-up, standby and wake-up figures to four digits. The headroom row is the one row taken on the schematic netlists, since a capacitance-only extraction leaves DC unchanged.
 
 | Row | Limit | Worst, extracted core | Where |
 |---|---|---|---|
@@ -125,7 +125,7 @@ These figures come from the sparam bench at typical on the extracted core (`sign
 
 ## Power-down
 
-`en` is a vdd-level input on lna_top and lna_bias, high for on. With `en` low the bias pulls each stage's gate to its off rail on the bias side of its gate resistor, stops the servos and mirrors, and sinks the reference current inside the bias, so the amplifier draws 0.381 uA at typical and 5.03 uA at hot (the leakiest corner) besides the reference. No device sits at an RF node for it. The trim register has no enable and keeps its code. `en` rising brings every node back within 1 mV of its operating point in 2.84 us at worst (cold). The supply bench runs three transients side by side on the extracted core with the register at transistor level, each from a 200 ns supply ramp with `en` high and the register held in reset, then the code loaded over the serial port: the first 1.2 us at a 200 ps step for start-up, an idle run to 20 us for start-up's tail and the idle power (18 to 20 us), and a sleep run with `en` low from 10 to 16 us, the standby current averaged over 13 to 16 us and the wake-up timed from 16 us. The datasheet's Power-down section has the figures at every corner and the model's standby parameters.
+`en` is a vdd-level input on lna_top and lna_bias, high for on. With `en` low the bias pulls each stage's gate to its off rail on the bias side of its gate resistor, stops the servos and mirrors, and sinks the reference current inside the bias, so the amplifier draws 0.381 uA at typical and 5.03 uA at hot (the leakiest corner) besides the reference. No device sits at an RF node for it. The trim register has no enable and keeps its code. `en` rising brings every node back within 1 mV of its operating point in 2.84 us at worst (cold). The supply bench runs two transients side by side on the extracted core with the register at transistor level, each from a 200 ns supply ramp with `en` high and the register held in reset, then the code loaded over the serial port: the first 1.2 us at a 200 ps step for start-up, and 34 us at up to 5 ns with start-up's tail and the idle power (18 to 20 us), `en` low from 20 to 26 us with the standby current averaged over 23 to 26 us, and the wake-up timed from 26 us. The datasheet's Power-down section has the figures at every corner and the model's standby parameters.
 
 ## Layout
 
@@ -160,7 +160,7 @@ Each configuration plants its slips, one at a time, in a copy of the project and
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | rf_short | signoff/core.toml | the layout script draws Rf 0.78 um long in place of 1.78 um, about 124 ohm in place of 241 ohm (LVS does not compare resistor bodies) | the gain row on the extracted core: 8.85 to 11.32 dB over the five corners against 12 dB |
-| slow_gate_resistor | signoff/sickle.toml | MP2's gate resistor in the bias typed l=30u, about 100 kohm in place of 10 kohm | the start-up row: 10.41 us at typ and 18.10 us at cold against 10 us (`signoff sim signoff/sickle.toml supply --corner typ,cold` on a patched copy, with the supply bench in its final form; see Results) |
+| slow_gate_resistor | signoff/sickle.toml | MP2's gate resistor in the bias typed l=30u, about 100 kohm in place of 10 kohm | the start-up row: 10.41 us at typ (`signoff sim signoff/sickle.toml supply --corner typ` on a patched copy, with the supply bench in its final form, against 10 us; in the faults check of the run named in Results, 7.34 to 13.34 us with 3 of 5 corners above the row, on the bench's first shortened form) |
 | mp2_gate_pullup | signoff/sickle.toml | the power-down pull-up on MP2's gate left out of the bias, so MP2 and its replica conduct in standby | the typical standby row: 111.3 uA against 1 uA |
 | servo_comp_cap | signoff/sickle.toml | the MP1 servo's first compensation capacitor typed w=7.5u in place of 75u (6.2 pF in all in place of 13.8 pF) | not caught: the loop keeps 46.9 degrees at fast against 45; a listed miss on `signoff/pending` (design notes, A planted compensation slip that the servo row cannot see) |
 | rf_rsil | signoff/sickle.toml | Rf drawn and netlisted as rsil in place of rppd, same body (rebuilt with `make layout`) | the gain row on the extracted core: -11.86 to -9.38 dB over the five corners against 12 dB |
@@ -175,7 +175,7 @@ Each configuration plants its slips, one at a time, in a copy of the project and
 | noise | command: trim, then `.noise` over the band | nf_db, nf_centre_db | 17 s |
 | ip3 | command: trim, then two tones at 2.43 and 2.45 GHz at -40 and -35 dBm a tone, two runs side by side, 30 ns settle and a 10 ps step; fails a run whose steps were cut unevenly | iip3_dbm, iip3_high_dbm, im3_slope | 6.4 min |
 | tran | command: trim, the register loaded at a 1 ns sclk period, then a -40 dBm tone at 2.44 GHz, 4 ps step, 12 periods fitted after a 10 ns wait | gain_db, out_mv | 2.0 min |
-| supply | command: trim, then a 200 ns vdd ramp with the register in reset and the code loaded at a 10 ns sclk period, in three runs side by side: the first 1.2 us at a 200 ps step, an idle run to 20 us at up to 5 ns (start-up against the values at 20 us, idle power), and a sleep run to 24 us at up to 5 ns (`en` low 10 to 16 us, standby current, wake-up) | power_mw, settle_us, standby_ua, wake_us | 6.5 min (2.9 min of wall time) |
+| supply | command: trim, then a 200 ns vdd ramp with the register in reset and the code loaded at a 10 ns sclk period, in two runs side by side: the first 1.2 us at a 200 ps step, and 34 us at up to 5 ns (start-up against the values at 20 us, idle power, `en` low 20 to 26 us for the standby current, wake-up) | power_mw, settle_us, standby_ua, wake_us | about 6 min (2.9 min of wall time) |
 | headroom | command, schematic netlists: `.op`, then VDS - VDSAT (from the PSP model's `vdss`) of every device that must be saturated | min_margin_mv, devices | 3 s (schematic) |
 | loop | deck: Tian's method between `fb` and `x` in lna_open, the whole amplifier attached | pm_deg, ugf_ghz | 31 s |
 | servo | deck: Tian's method at each of the three servo loops of the bias in lna_open | pm_deg (one for each loop), ugf1_mhz to ugf3_mhz | 38 s |

@@ -100,14 +100,14 @@ The transient and supply testbenches load the register far faster than this tabl
 
 | Parameter | Condition | typ | slow | cold | fast | hot | Limit |
 |---|---|---|---|---|---|---|---|
-| Standby current, mean over 13 to 16 us (uA) | `en` low, reference not counted | 0.381 | 0.488 | 0.146 | 0.426 | 5.03 | 1 or less at typ, 20 or less |
+| Standby current, mean over 23 to 26 us (uA) | `en` low, reference not counted | 0.381 | 0.488 | 0.146 | 0.426 | 5.03 | 1 or less at typ, 20 or less |
 | Standby current, largest in that window (uA) | the same | 0.480 | 0.599 | 0.243 | 0.521 | 5.08 | |
 | Wake-up time (us) | `en` rising to every node within 1 mV | 1.93 | 2.25 | 2.84 | 1.56 | 1.17 | 5 or less |
 | Start-up time (us) | end of a 200 ns vdd ramp, `en` high | 1.76 | 2.09 | 2.61 | 1.36 | 1.03 | 10 or less |
 | Gain with `en` low at 2.44 GHz (dB) | -40 dBm tone, transistors | -26.3 | -27.1 | -26.8 | -25.9 | -26.3 | |
 | Gain with `en` low, model (dB) | the same, the fitted model | -26.2 | -27.0 | -26.7 | -25.8 | -26.2 | |
 
-The current and time figures are from the supply testbench in `signoff run signoff/sickle.toml` (commit f45c13f, extracted core, the register at transistor level); the testbench's final form, which runs standby in a transient of its own, gave the same figures to four digits at every corner (`signoff sim signoff/sickle.toml supply --corner typ,slow,cold,fast,hot`). The standby current is the average of vdd's current over 13 to 16 us of the testbench's sleep run, 3 us after `en` fell, less the 100 uA of the reference, which the bias sinks from the `iref` pin to vss and which the system may switch off with the amplifier. The wake-up time runs from `en` rising (2 ns edge, through 1 kohm) until every bias, gate, stage and bank node stays within 1 mV of its final value, the same criteria as the start-up row. The hot corner leaks most (ff at 85 C).
+The current and time figures are from the supply testbench in `signoff run signoff/sickle.toml` (commit f45c13f, extracted core, the register at transistor level); the testbench's final form gave the same figures to four digits at every corner (`signoff sim signoff/sickle.toml supply`, five corners). The standby current is the average of vdd's current over 23 to 26 us of the testbench's long run, 3 us after `en` fell, less the 100 uA of the reference, which the bias sinks from the `iref` pin to vss and which the system may switch off with the amplifier. The wake-up time runs from `en` rising (2 ns edge, through 1 kohm) until every bias, gate, stage and bank node stays within 1 mV of its final value, the same criteria as the start-up row. The hot corner leaks most (ff at 85 C).
 
 With `en` low the input network stays in place (its match with `en` low was not simulated), and the amplifier passes a small part of a signal through to `out`: about 26 dB below the source EMF's half at 2.44 GHz, some 40 dB under the enabled gain. `out` falls to within 0.5 mV of vss with `en` low. The model testbench measures both on the transistors with a -40 dBm tone (`signoff run signoff/sickle.toml`, model testbench, extracted core), and the model takes them as `a_off` and `vout_off`.
 

@@ -268,7 +268,8 @@ The faults check runs the slow_gate_resistor copy's supply bench at five corners
 
 - First attempt: a 200 ns ramp in place of 1 us, the fine run over the ramp and 1 us after it, and the idle, standby and wake-up steps 6 us earlier (sleep at 14 us, stop at 28 us). The five corners took 1728 s of CPU, and a clean-clone CI passed in 33 minutes with a faults check of 831 s. But start-up was then judged against each node's value at 14 us in place of 20 us, so a slow tail read earlier: the slow_gate_resistor copy read 7.34 to 13.34 us over the corners with 3 of 5 above the row (9.79 us at typ), where the 20 us reference had given 7.67 to 17.36 us with 4 of 5 above it. A shorter judging window is a weaker check, so this was not kept.
 - A tighter step cap on the long run (20 ns in place of 5 ns) halved that run, but gear integration at 20 ns damps a 200 MHz mode and could hide wake-up ringing, so it was not taken.
-- Kept: the 200 ns ramp and the 1.2 us fine run, with the long run split into two runs side by side with the fine one. The idle run goes to 20 us, and start-up is judged against each node's value there, as before. The sleep run lowers `en` at 10 us, once a circuit that meets the 10 us start-up row has settled, averages the standby current over 13 to 16 us, raises `en` at 16 us and stops at 24 us; the register's bits are checked at the end of both. A faster ramp is the harder case for start-up, since less settling happens under it. On the extracted core (`signoff sim signoff/sickle.toml supply --corner typ,slow,cold,fast,hot`) start-up went from 1.46 to 1.76 us at typ and from 2.38 to 2.61 us at cold, the worst corner, and power, standby current and wake-up were unchanged to four digits. The slow_gate_resistor copy reads 10.41 us at typ and 18.10 us at cold (`signoff sim signoff/sickle.toml supply --corner typ,cold` on a patched copy). At typ alone the bench now takes 390 s of CPU and 173 s of wall time (`/usr/bin/time signoff sim signoff/sickle.toml supply --corner typ`), against 402 s and 224 s before; the fine run, 153 s, is the longest of the three.
+- Second attempt: the long run split into an idle run to 20 us, where start-up was judged against the values at 20 us again, and a sleep run to 24 us (`en` low 10 to 16 us), three runs side by side. It gave the same figures, but the two long runs came to 44 us of simulation in place of 34 us, and a clean-clone CI of it passed in 34 min 13 s with 202.6 CPU-minutes, over the 200 that a 2-core machine allows in 120 minutes. The split did not shorten the bench's wall time either, since the fine run (153 s at typ) is the longest of the three. Not kept.
+- Kept: the 200 ns ramp and the 1.2 us fine run, with the original 34 us long run beside it: start-up judged against the values at 20 us, idle power over 18 to 20 us, `en` low from 20 to 26 us, the standby current over 23 to 26 us, and the wake-up from 26 us. A faster ramp is the harder case for start-up, since less settling happens under it. On the extracted core (`signoff sim signoff/sickle.toml supply` at the five corners) start-up went from 1.46 to 1.76 us at typ and from 2.38 to 2.61 us at cold, the worst corner, and power, standby current and wake-up were unchanged to four digits. The slow_gate_resistor copy reads 10.41 us at typ (`signoff sim signoff/sickle.toml supply --corner typ` on a patched copy), above the row. The fine run takes 153 s at typ on a free core, against about 210 s for the 2 us run before.
 
 ## Touchstone views with no point in the band
 
@@ -276,4 +277,4 @@ The first views took only the sparam bench's wide sweep, 25 points a decade from
 
 ## CI time with the hot corner and power-down
 
-A clean-clone `.ci/run` of f45c13f passed in 33 min 9 s, with 10825 s of user and 118 s of system time (182 CPU-minutes, `/usr/bin/time`). The sickle run's spec check took 1071 s and its faults check 831 s; before the supply bench's shorter ramp and timeline the faults check took 1132 s (design notes, Supply bench time in the faults check). The faults check runs each fault's named row alone, one corner at a time, so slow_gate_resistor's five supply runs (about 2.6 minutes each) and model_tia_pole's five model runs set its length. The run is 3 minutes over the 30-minute aim and 18 CPU-minutes under the 200 that a 2-core machine allows in 120 minutes. That run had the first attempt's supply bench, not the three-run form kept after it.
+A clean-clone `.ci/run` of f45c13f passed in 33 min 9 s, with 10825 s of user and 118 s of system time (182 CPU-minutes, `/usr/bin/time`). The sickle run's spec check took 1071 s and its faults check 831 s; before the supply bench's shorter ramp and timeline the faults check took 1132 s (design notes, Supply bench time in the faults check). The faults check runs each fault's named row alone, one corner at a time, so slow_gate_resistor's five supply runs (about 2.6 minutes each) and model_tia_pole's five model runs set its length. The run is 3 minutes over the 30-minute aim and 18 CPU-minutes under the 200 that a 2-core machine allows in 120 minutes. That run had the first attempt's supply bench; the final form runs 6 us more of the long transient at each supply run.
