@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sickle import touchstone  # noqa: E402
+from sickle import bench, touchstone  # noqa: E402
 from sickle.raw import RawFileError  # noqa: E402
 
 CONFIG = "signoff/sickle.toml"
@@ -17,7 +17,6 @@ CODES = range(8)
 OUT = Path("build/views")
 RUNS = OUT / "runs"
 SPAN_HZ = (1e8, 1e10)
-BAND_HZ = (2.40e9, 2.48e9)
 
 
 def say(text):
@@ -58,7 +57,7 @@ def write_corner(corner):
 
         # The 10 MHz steps of the narrow sweep around the band, in the wide sweep's 25 points a decade
         narrow = touchstone.read_two_port(folder / f"narrow_{code}.raw")
-        if narrow.f[0] > BAND_HZ[0] or narrow.f[-1] < BAND_HZ[1]:
+        if narrow.f[0] > bench.BAND_HZ[0] or narrow.f[-1] < bench.BAND_HZ[1]:
             raise touchstone.ViewError(f"{folder}: narrow_{code}.raw does not cover the band")
         net = touchstone.merge_sweeps(wide, narrow)
         view = touchstone.deembed_blocks(net)
