@@ -71,7 +71,7 @@ The corners are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, passives wcs), c
 
 The specification states the trim range and power at typical only; the other corners' trim shifts come from the same sparam runs and the other corners' power from the supply runs, and gate nothing. The register's RTL bench (0 failures), its reset test in Icarus (0 unknown outputs) and the stock flow (0 violations, setup slack 6.998 ns, hold slack 0.185 ns over the slow and fast Liberty corners) have no corner. The gain row is also judged by `signoff run signoff/core.toml` on the drawn core alone, with DRC clean and LVS matched.
 
-The corner crossings that CI does not run (the high supply hot, fast and typical transistors; passives against the transistors) were run by `make crossings` on the extracted core: every row was met at all four, with the least gain 13.17 dB (ss, 1.08 V, 85 C, bcs passives) and IIP3 1.05 dBm or more at the two hot high-supply points; the NF stretch is missed at three of them (3.68 to 3.78 dB). The figures are in doc/crossings.md. The open items are in `signoff/pending`, which `make test` prints: the planted fault servo_comp_cap, which no row catches, and the mixer, not built yet.
+The corner crossings that CI does not run (the high supply hot, fast and typical transistors; passives against the transistors) were run by `make crossings` on the extracted core: every row was met at all four, with the least gain 13.17 dB (ss, 1.08 V, 85 C, bcs passives) and IIP3 1.05 dBm or more at the two hot high-supply points; the NF stretch is missed at three of them (3.68 to 3.78 dB). The figures are in doc/crossings.md. The open items are in `signoff/pending`, which `make test` prints: the planted fault servo_comp_cap, which no row catches, the NF stretch goal missed at hot, and the mixer, not built yet.
 
 ## Getting started
 
