@@ -6,7 +6,7 @@ PYTHON := $(CURDIR)/.venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := sparam noise tran ip3 supply headroom loop servo model logic flow
 
-.PHONY: all typ sizing tables plots views layout model model-curves logic flow trim-netlist rules crossings test pytest signoff pending clean
+.PHONY: all typ sizing tables plots views layout model model-curves logic flow trim-netlist rules crossings blockers test pytest signoff pending clean
 
 # Main job: the whole amplifier at the typical corner
 all: typ
@@ -69,6 +69,10 @@ rules: layout
 # One-off runs at the corner crossings, recorded in doc/crossings.md
 crossings: $(VENV)
 	$(PYTHON) scripts/crossings.py
+
+# One-off blocker bursts at fast and cold, recorded in doc/blockers.md
+blockers: $(VENV)
+	$(PYTHON) scripts/blockers.py
 
 test: pytest rules signoff pending
 

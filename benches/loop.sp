@@ -7,7 +7,7 @@ Transresistance loop gain
 vsup vdd 0 {vdd}
 
 * the LNA with its transresistance loop open between x and fb
-xdut rfin out iref en b2 b1 b0 x fb xn1 xn1 xp1 xp1 xp2 xp2 vdd 0 lna_open
+xdut rfin out iref en b2 b1 b0 x fb xn1 xn1 xp1 xp1 xp2 xp2 fr fr vdd 0 lna_open
 
 * reference and mid code
 iref vdd iref 100u

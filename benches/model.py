@@ -66,7 +66,7 @@ PRINTED = {
 PROBE = """
 * lna_top with x brought out through a 0 V source, so that the bench can hold x or feed it
 .subckt lna_probe rfin out iref en b2 b1 b0 xp vdd vss
-xamp rfin out iref en b2 b1 b0 x x xn1 xn1 xp1 xp1 xp2 xp2 vdd vss lna_open
+xamp rfin out iref en b2 b1 b0 x x xn1 xn1 xp1 xp1 xp2 xp2 fr fr vdd vss lna_open
 vx x xp 0
 .ends lna_probe
 """

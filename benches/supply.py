@@ -2,7 +2,7 @@
 
 import concurrent.futures
 
-from sickle import bench, nodeset, serial, settle, spice
+from sickle import bench, nodeset, serial, settle, soa, spice
 from sickle.raw import read_raw
 
 # A 200 ns ramp, harder on start-up than a slow one, since less of the settling happens under it.
@@ -18,8 +18,13 @@ SETTLE_VOLTS = 1e-3
 SLEEP_S = 20e-6
 STANDBY_WINDOW_S = (23e-6, 26e-6)
 WAKE_S = 26e-6
-STOP_S = 34e-6
 EN_EDGE_S = 2e-9
+
+# A 50 ns low pulse on en once the wake has settled, so that the device voltage check also sees a
+# short power-down. The wake settle is judged up to the pulse
+PULSE_S = 34e-6
+PULSE_LOW_S = 50e-9
+STOP_S = 36e-6
 
 # Load the code right after the ramp, on a 100 MHz serial clock that the 200 ps step resolves
 LOAD = serial.Load(start=RAMP_S, period=10e-9, edge=1e-9)
@@ -35,9 +40,11 @@ SETTLE_NODES = [
 
 
 def enable_pwl():
-    """en with the supply ramp, low from SLEEP_S, high again from WAKE_S, with a real edge each way."""
+    """en with the supply ramp, low from SLEEP_S, high again from WAKE_S, then the pulse, with a real edge each way."""
     points = [(0, "0"), (RAMP_S, "{vdd}"), (SLEEP_S, "{vdd}"), (SLEEP_S + EN_EDGE_S, "0"),
-              (WAKE_S, "0"), (WAKE_S + EN_EDGE_S, "{vdd}")]
+              (WAKE_S, "0"), (WAKE_S + EN_EDGE_S, "{vdd}"),
+              (PULSE_S, "{vdd}"), (PULSE_S + EN_EDGE_S, "0"),
+              (PULSE_S + PULSE_LOW_S, "0"), (PULSE_S + PULSE_LOW_S + EN_EDGE_S, "{vdd}")]
     return " ".join(f"{time:g} {level}" for time, level in points)
 
 
@@ -61,18 +68,18 @@ def circuit(code):
     return "\n".join(lines) + "\n"
 
 
-def fine_control():
+def fine_control(saves):
     """Operating point, then the ramp and the microsecond after it at a 200 ps step."""
     lines = [".control"] + bench.op_lines()
 
     # A 200 ps step keeps 25 points a period of a 200 MHz servo mode, which gear at 5 ns would damp and hide
-    lines += [f"tran 200p {FINE_STOP_S:g} 0 200p", f"write fine.raw {probes()}", ".endc", ".end"]
+    lines += saves + [f"tran 200p {FINE_STOP_S:g} 0 200p", "write fine.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def long_control():
-    """Ramp, idle, standby and wake, with the register's outputs at the end."""
-    lines = [".control", f"tran 5n {STOP_S:g} 0 5n", f"write long.raw {probes()}"]
+def long_control(saves):
+    """Ramp, idle, standby, wake and the short pulse, with the register's outputs at the end."""
+    lines = [".control"] + saves + [f"tran 5n {STOP_S:g} 0 5n", "write long.raw"]
     for bit in serial.BITS:
         lines += [f"let reg_{bit} = v({bit})[length(v({bit})) - 1]", f"print reg_{bit}"]
 
@@ -100,13 +107,17 @@ def long_control():
     return "\n".join(lines) + "\n"
 
 
-def probes():
-    return " ".join(f"v({node})" for node in SETTLE_NODES)
-
-
 def simulate(name, code):
-    control = fine_control() if name == "fine" else long_control()
-    return spice.run(spice.deck_head(f"supply {name}") + circuit(code) + control, name)
+    netlist = spice.deck_head(f"supply {name}") + circuit(code)
+
+    # Save the probes and every transistor terminal for the device voltage check. Every node, the PSP inner
+    # nodes included, came to 318 MB of raw files (signoff sim signoff/sickle.toml supply --corner typ)
+    probes = [f"v({node})" for node in SETTLE_NODES + ["out", "vdd"] + list(serial.BITS)] + ["i(vdd)"]
+    header = spice.environment("SIGNOFF_HEADER")
+    saves = soa.save_lines(netlist, spice.run_dir() / f"{name}.sp", [header], probes)
+
+    control = fine_control(saves) if name == "fine" else long_control(saves)
+    return spice.run(netlist + control, name)
 
 
 def main():
@@ -132,19 +143,34 @@ def main():
         print(f"settle {node} {seconds * 1e6:.4f} us", flush=True)
     print(f"slowest node {worst}", flush=True)
 
-    # Wake-up: the same nodes and tolerance, from en rising
+    # Wake-up: the same nodes and tolerance, from en rising to the short pulse
     wake = {node: [(late.scale, late[f"v({node})"])] for node in SETTLE_NODES}
-    wake_worst, wake_times = settle.worst_settle(wake, SETTLE_VOLTS, WAKE_S)
+    wake_worst, wake_times = settle.worst_settle(wake, SETTLE_VOLTS, WAKE_S, stop=PULSE_S)
     for node, seconds in wake_times.items():
         print(f"wake {node} {seconds * 1e6:.4f} us", flush=True)
     print(f"slowest node to wake {wake_worst}", flush=True)
     print(f"standby peak {found['standby_peak_ua']:.4g} uA", flush=True)
+
+    # Judge every transistor's terminal voltages over both runs
+    header = spice.environment("SIGNOFF_HEADER")
+    runs = [("fine", folder / "fine.sp", fine), ("long", folder / "long.sp", late)]
+    worst_device = soa.check_runs(runs, models=[header])
+
+    # Find the highest output over start-up, sleep, wake and the pulse
+    peaks = []
+    for label, _, run in runs:
+        index = int(run["v(out)"].argmax())
+        peaks.append((float(run["v(out)"][index]), float(run.scale[index]), label))
+    out_peak, peak_time, peak_run = max(peaks)
+    print(f"out peak {out_peak:.4f} V at {peak_time * 1e6:.4f} us in the {peak_run} run", flush=True)
 
     bench.figure("code", code)
     bench.figure("settle_us", times[worst] * 1e6)
     bench.figure("power_mw", found["power_mw"])
     bench.figure("standby_ua", found["standby_ua"])
     bench.figure("wake_us", wake_times[wake_worst] * 1e6)
+    bench.figure("soa_margin_mv", worst_device.margin_mv)
+    bench.figure("out_peak_v", out_peak)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from sickle import bench, nodeset, rf, serial, spice
+from sickle import bench, nodeset, rf, serial, soa, spice
 from sickle.raw import read_raw
 
 TONE_HZ = 2.44e9
@@ -34,23 +34,33 @@ def main():
     source = bench.emf_source(ac=0, tran=f"sin(0 {emf:.6g} {TONE_HZ:g} {TONE_START_S:g})")
     register = serial.register_lines(code, LOAD)
 
-    # Run the transient from the operating point, register in reset
-    control = [".control"] + bench.op_lines()
-    control += [f"tran {STEP_S:g} {stop + 0.1e-9:g} 0 {STEP_S:g}", "write tran.raw v(out) v(b2) v(b1) v(b0)"]
-    control += [".endc", ".end"]
+    # Save the output, the code and every transistor terminal for the device voltage check
+    folder = spice.run_dir()
+    header = spice.environment("SIGNOFF_HEADER")
     deck = spice.deck_head("tran") + bench.fixture(code, source + nodesets, register)
+    probes = ["v(out)"] + [f"v({bit})" for bit in serial.BITS]
+    saves = soa.save_lines(deck, folder / "tran.sp", [header], probes)
+
+    # Run the transient from the operating point, register in reset
+    control = [".control"] + bench.op_lines() + saves
+    control += [f"tran {STEP_S:g} {stop + 0.1e-9:g} 0 {STEP_S:g}", "write tran.raw"]
+    control += [".endc", ".end"]
     log = spice.run(deck + "\n".join(control) + "\n", "tran")
     bench.check_op(log)
-    raw = read_raw(spice.run_dir() / "tran.raw")
+    raw = read_raw(folder / "tran.raw")
 
     # Check the loaded code where the gain is measured
     index = int(np.searchsorted(raw.scale, begin))
     serial.check_bits(code, {bit: float(raw[f"v({bit})"][index]) for bit in serial.BITS}, bench.supply())
 
+    # Judge every transistor's terminal voltages over the whole transient
+    worst_device = soa.check_runs([("tran", folder / "tran.sp", raw)], models=[header])
+
     out = rf.tone_phasor(raw.scale, raw["v(out)"], TONE_HZ, begin, stop)
     bench.figure("code", code)
     bench.figure("out_mv", abs(out) * 1e3)
     bench.figure("gain_db", float(rf.voltage_gain_db(out, emf)))
+    bench.figure("soa_margin_mv", worst_device.margin_mv)
 
 
 if __name__ == "__main__":

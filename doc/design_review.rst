@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. A second review of the plan and the specification followed, again by reading alone. Each finding below names the failing case, how serious it is, what the design does about it, and the test or run that now covers it. The review of the first cut (C1 to C7) was read from its netlists, benches and logs. The review of the signed-off amplifier (D1 to D6) and the review of the plan for power-down and the mixer (M1 to M9) came next; M4 and M9 concern the amplifier and stand here, and M1 to M3 and M5 to M8 belong to the mixer, which is not built yet. The figures in rows R1 to C7 come from the runs of the design at that time; the current figures are in the README and the datasheet. Runs are ``signoff run signoff/sickle.toml``, which simulates the core from its extracted layout, unless a line says otherwise.
+The plan was reviewed before any circuit existed, by reading and hand calculation. A second review of the plan and the specification followed, again by reading alone. Each finding below names the failing case, how serious it is, what the design does about it, and the test or run that now covers it. The review of the first cut (C1 to C7) was read from its netlists, benches and logs. The review of the signed-off amplifier (D1 to D6), the review of the plan for power-down and the mixer (M1 to M9) and the review of the amplifier with power-down (D7 to D11) came next; M4 and M9 concern the amplifier and stand here, and M1 to M3 and M5 to M8 belong to the mixer, which is not built yet. The figures in rows R1 to C7 come from the runs of the design at that time; the current figures are in the README and the datasheet. Runs are ``signoff run signoff/sickle.toml``, which simulates the core from its extracted layout, unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +128,31 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - The lock's fifth corner, hot (ff, 1.08 V, 85 C, passives bcs), in both limits files. Rf was lengthened from 1.52 to 1.78 um (241 ohm at typical, 221 ohm at hot), which gave 13.09 dB at hot in place of 12.41 dB (design notes, Gain of 12.41 dB at the hot corner).
      - Every row at the hot corner in CI. At hot the sign-off run (commit f45c13f) gives the least gain of any corner, 13.01 dB, with NF 3.76 dB, S11 -23.4 dB, IIP3 -0.19 dBm, transient gain 13.19 dB, start-up 1.03 us, standby 5.03 uA and wake-up 1.17 us; every row is met there, and the NF stretch is missed.
+   * - D7
+     - In standby CC1 held ``g`` at vss and ``gp`` at vdd, so a wake lifted ``gp`` above the supply: 1.695 V at fast, with 1.684 V from MP1's gate to its drain for 175 ns, past the sg13_lv model card's 1.6 V. No bench looked at device voltages.
+     - serious
+     - ``g`` now goes to vdd in standby through a weak, 2 um long PMOS, beside ``gp``, so CC1 keeps about its operating voltage; ``gf`` is pulled straight to vss (design notes, gp above the supply on every wake; out pushed up on a sleep). A device-voltage check (sickle/soa.py) reads each deck's transistors and the saved node waveforms and prints the least margin to 1.6 V on VGS, VGD, VDS, VGB, VDB and VSB, with the device and time.
+     - The rows soa_margin (supply bench: start-up, sleep, wake and a 50 ns ``en`` pulse) and soa_margin_tran, 50 mV or more at every corner; the planted fault old_standby_levels (the first standby levels) through soa_margin_typ. Least margin 176.3, 295.1, 287.8, 41.7 and 343.9 mV in the supply bench at typ, slow, cold, fast and hot (``signoff run signoff/sickle.toml``, extracted core). The miss at fast lies in a flip-flop of the trim register while the code is loaded; the amplifier's own devices keep 221.0 mV there. Three changed registers gave at most 45.4 mV at fast (design notes, a register flip-flop near the voltage limit at fast), and the rows stay in signoff/pending.
+   * - D8
+     - The 20 kohm into ``vbs`` had only MN4's gate capacitance behind it, so its noise reached ``out`` and cost 0.33 dB at hot (3.763 against 3.435 dB with a bypass), and the notes said that no lever for the NF stretch goal existed.
+     - serious
+     - 5.0 pF of cap_cmim from ``vbs`` to vss. The noise bench prints the NF with each gate resistor of the bias left out; at hot the largest share left is 0.035 dB, from the MN1 gate resistor (design notes, NF stretch at the slow and hot corners).
+     - The noise bench at every corner: NF 2.69, 3.30, 2.28, 2.30 and 3.44 dB at typ, slow, cold, fast and hot (same run), so nf_stretch is met at every corner and its pending entry is gone.
+   * - D9
+     - When ``en`` fell, MN4 turned off before MN3 and ``out`` rose from 0.531 to 0.797 V at typ, and to 0.905 V after a 50 ns low pulse at ss, 1.32 V, -20 C.
+     - minor
+     - The bypass of D8 gives ``vbs`` a time constant near 100 ns, and ``gf`` is pulled to vss within nanoseconds, so MN3 turns off first.
+     - The row out_peak, the highest V(out) through start-up, sleep, wake and a 50 ns ``en`` pulse, 0.70 V or less at every corner: 0.619, 0.541, 0.544, 0.667 and 0.523 V (same run). The highest values at typ and fast fall during start-up, not on a sleep; at the crossing fast_slowpass the start-up peak missed the row until the clamp's replica took MN4's gate (design notes, out above the window during start-up at a crossing).
+   * - D10
+     - A 0 dBm tone at 900 MHz pushed the MP2 servo's replica drain 82 mV off at fast, and recovery took longer than 0.6 us.
+     - minor
+     - 0.2 pF on ``gtr`` and 0.5 pF on ``gfr``, with no loss of servo margin (the worst servo margin stays 63.4 degrees at fast).
+     - ``make blockers`` (doc/blockers.md): 900 MHz and 2.44 GHz at -30 to 0 dBm, 300 ns bursts, at fast and cold, with each replica's error and the return time. Every servo stays within 10 mV up to -30 dBm at 900 MHz and -20 dBm at 2.44 GHz at both corners (0.92 mV at worst at -30 dBm, 900 MHz, cold). From -10 dBm up the MP2 servo leaves regulation, by up to 226 mV at 900 MHz and 322 mV at 2.44 GHz, and every node is back within 1 mV 2.0 us or less after the burst. The bypasses did not bring the 0 dBm case at 900 MHz into regulation; the bench measures the largest one-period mean of each replica output, not the review's own deck.
+   * - D11
+     - The follower clamp is a feedback loop with no bench, and the design notes gave a wrong margin for it.
+     - minor
+     - The servo bench breaks the clamp loop between the MN3 replica's source and the comparator's gate with the same probe as the three servo loops. It prints the margin where the loop gain crosses unity, and its peak where it does not, since the loop is then stable. The note is corrected (design notes, Output level followed the supply).
+     - The servo bench at every corner, judged by servo_stability: at fast the clamp crosses unity at 22.8 MHz with 129.4 degrees; at typ, slow, cold and hot it is idle and peaks at -7.1, -30.3, -40.3 and -2.7 dB (same run).
    * - M4
      - A servo that centres ``out`` at 0.5 V would need MN3's gate at 1.21 V at cold, above the 1.08 V supply.
      - serious

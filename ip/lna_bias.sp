@@ -12,8 +12,9 @@ xl2 out mirror vdd vdd sg13_lv_pmos w=12u l=1u ng=2
 .ends lna_bias_servo
 
 * Each servo loop is open between a replica drain (xn1, xp1, xp2) and its servo input
-* (sense1 to sense3), and lna_top joins each pair.
-.subckt lna_bias iref en g gp gt gf vbs xn1 sense1 xp1 sense2 xp2 sense3 vdd vss
+* (sense1 to sense3), and the clamp loop between the MN3 replica's source (fr) and the
+* comparator's gate (sense4); lna_top joins each pair.
+.subckt lna_bias iref en g gp gt gf vbs xn1 sense1 xp1 sense2 xp2 sense3 fr sense4 vdd vss
 * enable, inverted; minimum size, since it drives gates only
 xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -110,6 +111,9 @@ xcomp3 gts vss cap_cmim w=60u l=60u
 xmp2s gtr gts vss vss sg13_lv_nmos w=1u l=2u ng=1
 * diode: one MP2 finger
 xmp2d gtr gtr vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+* 0.2 pF: shunts the blocker ripple that CC2 couples back onto the diode; small beside xcomp3, so the
+* servo keeps its margin
+xcgt gtr vss cap_cmim w=11.5u l=11.5u
 
 * MN4 replica at 1/20
 xmn4r d4 d4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
@@ -118,24 +122,37 @@ xmn4r d4 d4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 * the x reference, and is then pulled down.
 * MN3 replica at 1/48 (one 2.5 um finger), at MN3's density from a half-width MN4 replica copy
 xmn3r vdd gfr fr vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xmn3s fr d4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+* Its sink takes MN4's own gate, behind rbs and xcbs, so that the copy of out also rises while MN4 is
+* still short of current after start-up; from d4 it missed that, and out reached 0.733 V at ff,
+* 1.32 V, -20 C with wcs passives
+xmn3s fr vbs vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 * comparator pair on a 20 uA tail; the pull-up takes half of it, so the clamp level is the x
 * reference, and its 10 uA charges the follower gate within 0.3 us of a wake-up
-xca gfr fr tail4 vss sg13_lv_nmos w=16u l=1u ng=2
+xca gfr sense4 tail4 vss sg13_lv_nmos w=16u l=1u ng=2
 xcb vdd xref tail4 vss sg13_lv_nmos w=16u l=1u ng=2
 xclu gfr pm vdd vdd sg13_lv_pmos w=18u l=1u ng=4
+* 0.5 pF: holds the clamp output against the ripple that CC3 couples back through rgf
+xcgf gfr vss cap_cmim w=18u l=18u
 
-* power-down: every stage gate to its off rail, the mirrors and the reference into vss
+* power-down: the mirrors and the reference into vss, and each stage gate to a level where its
+* coupling capacitor stays near its operating voltage, so that no edge of en lifts a gate past a rail
 * minimum length; each discharges its node within 0.2 us, and 2 um on the mirror gates, which are larger
 xoffr nref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xoffm pm en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xoffg gnr enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* MN1 gate to vdd, beside gp, so that CC1 keeps about its operating voltage. With g at vss, CC1
+* stood 1.2 V off its operating charge and lifted gp above the supply on every wake.
+* Weak and long: on sleep gp reaches vdd first, and g rises slowly enough that xoffp absorbs
+* what CC1 couples onto gp
+xoffg gnr en vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 xoffs gpn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xoffc gpc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffp gpr en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xofft gtr en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffu gts enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xofff gfr enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* MN3 gate straight to vss, past rgf: MN3 turns off within nanoseconds, ahead of MN4, so out
+* falls on sleep, and gf stays at vss while CC3 couples the swing of y as stage 1 turns off
+xofff gf enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* MN4 follows through rbs and xcbs about 100 ns later
 xoffb d4 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * replica drains low, so that the leakage of the PMOS mirror turns no servo input on
 xoffn xn1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -150,4 +167,6 @@ xrgp gpr gp vss rhigh w=0.5u l=6u
 xrgt gtr gt vss rhigh w=0.5u l=3u
 xrgf gfr gf vss rhigh w=0.5u l=6u
 xrbs d4 vbs vss rhigh w=0.5u l=6u
+* 5.0 pF: shunts the noise of rbs above 1.6 MHz, and holds MN4 on for about 100 ns after a sleep
+xcbs vbs vss cap_cmim w=57.7u l=57.7u
 .ends lna_bias

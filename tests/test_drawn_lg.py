@@ -5,7 +5,7 @@ import pytest
 from sickle import sizing
 
 TOP = """\
-.subckt lna_open rfin out iref en b2 b1 b0 x fb xn1 sense1 xp1 sense2 xp2 sense3 vdd vss
+.subckt lna_open rfin out iref en b2 b1 b0 x fb xn1 sense1 xp1 sense2 xp2 sense3 fr sense4 vdd vss
 xlg rfin rf inductor_q10 l={value}
 xlsn sn vss inductor_q10 l=3.46n
 .ends lna_open

@@ -24,54 +24,61 @@ sickle-front is a 2.4 GHz low-noise amplifier for the receiver of a wearable pat
 
 ## Results
 
-All figures in this section come from one `signoff run signoff/sickle.toml` at five corners (commit f45c13f, a clean clone with `.ci/run`), which simulates lna_core from its extracted layout (Magic, capacitance only) and the bias, the three inductors and, in the tran and supply benches, the trim register from their SPICE netlists. Every row was met; the NF stretch goal is missed at hot. After that run the supply bench's long run went back to 20 us of idle before standby, so that start-up is judged against each node's value at 20 us as before (design notes, Supply bench time in the faults check); `signoff sim signoff/sickle.toml supply` at the five corners on the final bench gave the same power, start-up, standby and wake-up figures to four digits. The headroom row is the one row taken on the schematic netlists, since a capacitance-only extraction leaves DC unchanged.
+All figures in this section come from one `signoff run signoff/sickle.toml` at five corners (`make signoff` in the working tree of the commit that added the device-voltage check and the power-down repair), which simulates lna_core from its extracted layout (Magic, capacitance only) and the bias, the three inductors and, in the tran and supply benches, the trim register from their SPICE netlists. Every row of the specification is met, the NF stretch goal included. Two rows of the project's own, the device-voltage margins, are missed at fast inside a flip-flop of the trim register (see below). The headroom row is the one row taken on the schematic netlists, since a capacitance-only extraction leaves DC unchanged.
 
 | Row | Limit | Worst, extracted core | Where |
 |---|---|---|---|
-| Voltage gain, 2.40 to 2.48 GHz (dB) | 12 or more | 13.01 | hot |
-| Gain under mismatch, 10 samples at typ, cold and hot (dB) | 12 or more | 13.00 | hot, sample 6 |
-| NF (dB) | 4.5 or less | 3.76 | hot |
-| NF stretch (dB) | 3.5 or less | 3.76, missed | hot |
-| S11 after trim (dB) | -9 or less | -19.3 | fast |
+| Voltage gain, 2.40 to 2.48 GHz (dB) | 12 or more | 14.20 | hot |
+| Gain under mismatch, 10 samples at typ, cold and hot (dB) | 12 or more | 14.21 | hot, sample 6 |
+| NF (dB) | 4.5 or less | 3.44 | hot |
+| NF stretch (dB) | 3.5 or less | 3.44 | hot |
+| S11 after trim (dB) | -9 or less | -19.2 | fast |
 | Trim shift up and down at typical (%) | 5 or more | 16.4 and 7.45 | typ |
-| Rollett K, \|delta\| | above 1, below 1 | 51.2, 0.446 | fast, slow |
-| IIP3 at -40 and -35 dBm a tone (dBm) | -10 or more | -3.41 | cold |
-| Transient gain (dB) | 12 or more | 13.19 (14.60 at typ) | hot |
+| Rollett K, \|delta\| | above 1, below 1 | 44.0, 0.463 | fast, slow |
+| IIP3 at -40 and -35 dBm a tone (dBm) | -10 or more | -3.70 | cold |
+| Transient gain (dB) | 12 or more | 14.39 (15.83 at typ) | hot |
 | Supply power at typical (mW) | 13 or less | 12.48 | typ |
 | Start-up (us) | 10 or less | 2.61 | cold |
-| Transresistance and servo loop phase margins (deg) | 45 or more | 92.9 and 63.4 | fast |
+| Transresistance, servo and clamp loop phase margins (deg) | 45 or more | 93.2 and 63.4 | fast |
 | Headroom, least VDS - VDSAT, schematic netlists (mV) | 50 or more | 69.8 | slow |
-| Standby current with `en` low, reference not counted (uA) | 1 or less at typ, 20 or less | 0.381 at typ, 5.03 | typ, hot |
-| Wake-up from `en` rising (us) | 5 or less | 2.84 | cold |
-| Model gain error at 2.44 GHz (dB) | 1 or less | 0.039 | slow |
+| Standby current with `en` low, reference not counted (uA) | 1 or less at typ, 20 or less | 0.113 at typ, 4.98 | typ, hot |
+| Wake-up from `en` rising (us) | 5 or less | 3.41 | cold |
+| Device-voltage margin to the kit's 1.6 V, supply and tran benches (mV) | 50 or more | 41.7 and 46.0, missed (amplifier alone 221.0) | fast |
+| Highest V(out) through start-up, sleep, wake and a 50 ns `en` pulse (V) | 0.70 or less | 0.667 | fast |
+| Model gain error at 2.44 GHz (dB) | 1 or less | 0.037 | slow |
 
 The corners are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, passives wcs), cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, -20 C, bcs) and hot (ff, 1.08 V, 85 C, bcs). Each figure is taken at the trim code that the bench picks at that corner (code 3 at typ, slow and cold, code 4 at fast and hot). The tran and supply benches load that code into the trim register at transistor level over its serial port; the other benches drive the code bits from vdd-level sources through 1 kohm.
 
 | Row | Limit | typ | slow | cold | fast | hot |
 |---|---|---|---|---|---|---|
-| Voltage gain, 2.40 to 2.48 GHz (dB) | 12 or more | 14.42 | 14.10 | 15.00 | 14.41 | 13.01 |
-| Gain under mismatch, 10 samples (dB) | 12 or more | 14.40 to 14.57 | | 14.97 to 15.13 | | 13.00 to 13.17 |
-| NF, 2.40 to 2.48 GHz, 290 K source (dB) | 4.5 or less (stretch 3.5) | 2.85 | 3.44 | 2.36 | 2.49 | 3.76 |
-| S11 after trim, in band (dB) | -9 or less | -21.7 | -28.7 | -22.9 | -19.3 | -23.4 |
+| Voltage gain, 2.40 to 2.48 GHz (dB) | 12 or more | 15.64 | 15.22 | 16.18 | 15.69 | 14.20 |
+| Gain under mismatch, 10 samples (dB) | 12 or more | 15.64 to 15.80 | | 16.16 to 16.32 | | 14.21 to 14.37 |
+| NF, 2.40 to 2.48 GHz, 290 K source (dB) | 4.5 or less (stretch 3.5) | 2.69 | 3.30 | 2.28 | 2.30 | 3.44 |
+| S11 after trim, in band (dB) | -9 or less | -21.6 | -28.6 | -22.8 | -19.2 | -23.3 |
 | Trim shift up, code 4 to 0 (%) | 5 or more | 16.4 | 18.2 | 19.3 | 14.6 | 13.6 |
-| Trim shift down, code 4 to 7 (%) | 5 or more | 7.45 | 7.86 | 8.21 | 6.91 | 6.55 |
-| Rollett K, 0.1 to 10 GHz, every code | above 1 | 52.6 | 55.0 | 51.5 | 51.2 | 57.8 |
-| Rollett \|delta\|, 0.1 to 10 GHz, every code | below 1 | 0.439 | 0.446 | 0.441 | 0.437 | 0.441 |
-| IIP3, tones at 2.43 and 2.45 GHz, -40 dBm a tone (dBm) | -10 or more (stretch -6) | -0.40 | -2.46 | -3.41 | 0.21 | -0.19 |
-| IM3 slope, -40 to -35 dBm (dB/dB) | 2.5 to 3.5 (bench check) | 3.06 | 3.05 | 3.05 | 3.00 | 3.04 |
-| Transient gain at 2.44 GHz, -40 dBm tone (dB) | 12 or more | 14.60 | 14.30 | 15.19 | 14.59 | 13.19 |
+| Trim shift down, code 4 to 7 (%) | 5 or more | 7.45 | 7.86 | 8.22 | 6.91 | 6.56 |
+| Rollett K, 0.1 to 10 GHz, every code | above 1 | 45.6 | 48.2 | 44.8 | 44.0 | 50.2 |
+| Rollett \|delta\|, 0.1 to 10 GHz, every code | below 1 | 0.447 | 0.463 | 0.450 | 0.439 | 0.453 |
+| IIP3, tones at 2.43 and 2.45 GHz, -40 dBm a tone (dBm) | -10 or more (stretch -6) | 0.04 | -2.68 | -3.70 | 1.12 | -0.18 |
+| IM3 slope, -40 to -35 dBm (dB/dB) | 2.5 to 3.5 (bench check) | 3.05 | 3.05 | 3.06 | 3.05 | 3.05 |
+| Transient gain at 2.44 GHz, -40 dBm tone (dB) | 12 or more | 15.83 | 15.42 | 16.37 | 15.87 | 14.39 |
 | Supply power, reference included (mW) | 13 or less at typ | 12.48 | 10.92 | 11.00 | 13.95 | 11.03 |
-| Start-up, end of the 200 ns ramp to operating point (us) | 10 or less | 1.76 | 2.09 | 2.61 | 1.36 | 1.03 |
-| Transresistance loop phase margin (deg) | 45 or more | 93.6 | 94.9 | 95.2 | 92.9 | 94.3 |
-| Servo loops' phase margin, worst of three (deg) | 45 or more | 69.8 | 71.8 | 66.8 | 63.4 | 66.5 |
+| Start-up, end of the 200 ns ramp to operating point (us) | 10 or less | 1.76 | 2.10 | 2.61 | 1.36 | 1.03 |
+| Transresistance loop phase margin (deg) | 45 or more | 93.8 | 95.0 | 95.3 | 93.2 | 94.6 |
+| Servo and clamp loops' phase margin, worst of four (deg) | 45 or more | 69.8 | 71.7 | 66.8 | 63.4 | 66.5 |
 | Headroom, least VDS - VDSAT of 53 devices, schematic (mV) | 50 or more | 123.7 | 69.8 | 80.2 | 109.6 | 77.8 |
-| Standby current, `en` low, reference not counted (uA) | 1 or less at typ, 20 or less | 0.381 | 0.488 | 0.146 | 0.426 | 5.03 |
-| Wake-up, `en` rising to operating point (us) | 5 or less | 1.93 | 2.25 | 2.84 | 1.56 | 1.17 |
-| Model gain error at 2.44 GHz, against the transistors (dB) | 1 or less | 0.022 | 0.039 | 0.014 | 0.008 | 0.017 |
+| Standby current, `en` low, reference not counted (uA) | 1 or less at typ, 20 or less | 0.113 | 0.328 | 0.009 | 0.123 | 4.98 |
+| Wake-up, `en` rising to operating point (us) | 5 or less | 2.53 | 2.74 | 3.41 | 2.24 | 1.56 |
+| Device-voltage margin, supply bench (mV) | 50 or more | 176.3 | 295.1 | 287.8 | 41.7 | 343.9 |
+| Device-voltage margin, tran bench (mV) | 50 or more | 186.2 | 327.4 | 297.9 | 46.0 | 356.6 |
+| Highest V(out), supply bench (V) | 0.70 or less | 0.619 | 0.541 | 0.544 | 0.667 | 0.523 |
+| Model gain error at 2.44 GHz, against the transistors (dB) | 1 or less | 0.020 | 0.037 | 0.012 | 0.007 | 0.017 |
 
-The specification states the trim range and power at typical only; the other corners' trim shifts come from the same sparam runs and the other corners' power from the supply runs, and gate nothing. The register's RTL bench (0 failures), its reset test in Icarus (0 unknown outputs) and the stock flow (0 violations, setup slack 6.998 ns, hold slack 0.185 ns over the slow and fast Liberty corners) have no corner. The gain row is also judged by `signoff run signoff/core.toml` on the drawn core alone, with DRC clean and LVS matched.
+The specification states the trim range and power at typical only; the other corners' trim shifts come from the same sparam runs and the other corners' power from the supply runs, and gate nothing. The clamp loop is engaged at fast only, where it crosses unity at 22.8 MHz with 129.4 degrees; at the other corners its loop gain stays under unity. The register's RTL bench (0 failures), its reset test in Icarus (0 unknown outputs) and the stock flow (0 violations, setup slack 6.998 ns, hold slack 0.185 ns over the slow and fast Liberty corners) have no corner. The gain row is also judged by `signoff run signoff/core.toml` on the drawn core alone, with DRC clean and LVS matched.
 
-The corner crossings that CI does not run (the high supply hot, fast and typical transistors; passives against the transistors) were run by `make crossings` on the extracted core: every row was met at all four, with the least gain 13.17 dB (ss, 1.08 V, 85 C, bcs passives) and IIP3 1.05 dBm or more at the two hot high-supply points; the NF stretch is missed at three of them (3.68 to 3.78 dB). The figures are in doc/crossings.md. The open items are in `signoff/pending`, which `make test` prints: the planted fault servo_comp_cap, which no row catches, the NF stretch goal missed at hot, and the mixer, not built yet.
+The device-voltage check reads every transistor of each bench's deck and judges its six terminal pairs at every accepted time point against the kit's 1.6 V. At fast its least margin lies inside the kit's flip-flop sg13g2_dfrbpq_1 of the trim register while the code is loaded: with the cell's clock low and its D falling, an internal node floats and is coupled to -0.24 V, so one device sees 1.558 V at the 1.32 V supply. The amplifier's own devices keep 221.0 mV at fast and 326.6 mV or more elsewhere. Both rows stay on the pending list.
+
+The corner crossings that CI does not run (the high supply hot, fast and typical transistors; passives against the transistors) were run by `make crossings` on the extracted core after the same change: every row was met at all four, with the least gain 14.28 dB (ss, 1.08 V, 85 C, bcs passives), IIP3 1.22 dBm or more at the two hot high-supply points, V(out) at most 0.678 V and the least device-voltage margin 50.8 mV (ff, 1.32 V, -20 C, wcs passives, in the trim register). The NF stretch goal is missed by 0.002 dB at ss, 1.08 V, 85 C with bcs passives (3.502 dB). The figures are in doc/crossings.md. The open items are in `signoff/pending`, which `make test` prints: the two device-voltage rows at fast, the NF stretch at that crossing, the planted fault servo_comp_cap, which no row catches, and the mixer, not built yet.
 
 ## Getting started
 
@@ -79,12 +86,12 @@ The machine needs `signoff`, ngspice, KLayout (with its Python module in `$PYTHO
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make` | draws the core and compiles the model, then runs every bench at the typical corner on the extracted core (the whole amplifier, the model, the register's RTL bench and its stock flow) and prints their figures | about 5 minutes (294 s, 27 CPU-minutes by `/usr/bin/time make typ`) |
+| `make` | draws the core and compiles the model, then runs every bench at the typical corner on the extracted core (the whole amplifier, the model, the register's RTL bench and its stock flow) and prints their figures | about 3 minutes (163 s, 16 CPU-minutes by `/usr/bin/time make typ`) |
 | `make test` | runs the pytest suite and the layout-rule measurement, then `signoff run` on both configurations in `signoff/` side by side, then prints the pending list | about 33 minutes (`.ci/run` on a clean clone of f45c13f: 33 min 9 s, 182 CPU-minutes of user and system time by `/usr/bin/time`; the sickle run's spec check 1071 s, its faults check 831 s) |
 
-`signoff` is the project's sign-off tool and is not part of this repository. A run is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run signoff/core.toml` ends in SIGNOFF PASS; `signoff run signoff/sickle.toml` ends in SIGNOFF OPEN, because one planted fault, servo_comp_cap, is a listed miss on the pending list (see Planted faults). Every row of both configurations is met. CI aims at 30 minutes on 8 cores and stays under 200 CPU-minutes, so that a 2-core machine still ends inside 120 minutes.
+`signoff` is the project's sign-off tool and is not part of this repository. A run is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run signoff/core.toml` ends in SIGNOFF PASS; `signoff run signoff/sickle.toml` ends in SIGNOFF OPEN, because the two device-voltage rows miss at fast inside the trim register (see Results) and one planted fault, servo_comp_cap, is a listed miss (see Planted faults), all three on the pending list. Every other row of both configurations is met. CI aims at 30 minutes on 8 cores and stays under 200 CPU-minutes, so that a 2-core machine still ends inside 120 minutes.
 
-The layout needs KLayout with its Python module (`klayout` on PATH and `$PYTHON_EXE`, as on the sign-off machine). Other targets: `make layout` draws the core into `build/layout/lna_core.gds` and its picture into `doc/plots/layout.png`, `make rules` measures two of the kit's rules on it, `make crossings` runs the corner crossings once (about 10 minutes, 45 CPU-minutes) and rewrites `doc/crossings.md`, `make sizing` prints the input-stage sizes and the predicted input impedance from the gm/ID tables, `make tables` regenerates those tables, `make plots` redraws the S11, gain and NF plots in `doc/plots/` from runs at the five corners, `make views` writes the Touchstone files of the extracted amplifier for every corner and trim code into `build/views/` (about 1 minute), `make model` compiles the model, `make model-curves` runs the model at every corner and rewrites `doc/model_curves.md` with the compression and trim-map plots (about 14 minutes), `make logic` and `make flow` run the register's RTL bench and its stock flow, and `make trim-netlist` synthesises the register's gate-level netlist again.
+The layout needs KLayout with its Python module (`klayout` on PATH and `$PYTHON_EXE`, as on the sign-off machine). Other targets: `make layout` draws the core into `build/layout/lna_core.gds` and its picture into `doc/plots/layout.png`, `make rules` measures two of the kit's rules on it, `make crossings` runs the corner crossings once (about 10 minutes, 45 CPU-minutes) and rewrites `doc/crossings.md`, `make blockers` runs the blocker bursts at fast and cold and rewrites `doc/blockers.md` (48 minutes and 178 CPU-minutes on 8 cores shared with other runs), `make sizing` prints the input-stage sizes and the predicted input impedance from the gm/ID tables, `make tables` regenerates those tables, `make plots` redraws the S11, gain and NF plots in `doc/plots/` from runs at the five corners, `make views` writes the Touchstone files of the extracted amplifier for every corner and trim code into `build/views/` (about 1 minute), `make model` compiles the model, `make model-curves` runs the model at every corner and rewrites `doc/model_curves.md` with the compression and trim-map plots (about 14 minutes), `make logic` and `make flow` run the register's RTL bench and its stock flow, and `make trim-netlist` synthesises the register's gate-level netlist again.
 
 ## Blocks
 
@@ -93,10 +100,10 @@ The layout needs KLayout with its Python module (`klayout` on PATH and `$PYTHON_
 | Inverter stage (CB, CC1, MN1, MP1) | ip/lna_inverter.sp | rf g gp x sn sp vdd vss |
 | Transresistance stage (MN2, MP2, CC2, Rf) | ip/lna_tia.sp | x fb y gt vdd vss |
 | Source follower (CC3, MN3, MN4) | ip/lna_follower.sp | y out gf vbs vdd vss |
-| Replica bias, output clamp and power-down | ip/lna_bias.sp | iref en g gp gt gf vbs xn1 sense1 xp1 sense2 xp2 sense3 vdd vss |
+| Replica bias, output clamp and power-down | ip/lna_bias.sp | iref en g gp gt gf vbs xn1 sense1 xp1 sense2 xp2 sense3 fr sense4 vdd vss |
 | Trim bank (4:2:1 cap_cmim units, NMOS switches) | ip/lna_trim_bank.sp | g b2 b1 b0 n0 n1a n1b n2a n2b n2c n2d vss |
 | Core, the drawn cell (the four signal blocks) | ip/lna_core.sp | rf g sn sp x fb out b2 b1 b0 gp gt gf vbs vdd vss |
-| Amplifier with its loops open (core, bias, Lg, Lsn, Lsp), for the loop and servo benches | ip/lna_top.sp, lna_open | rfin out iref en b2 b1 b0 x fb xn1 sense1 xp1 sense2 xp2 sense3 vdd vss |
+| Amplifier with its loops open (core, bias, Lg, Lsn, Lsp), for the loop and servo benches | ip/lna_top.sp, lna_open | rfin out iref en b2 b1 b0 x fb xn1 sense1 xp1 sense2 xp2 sense3 fr sense4 vdd vss |
 | Top (lna_open with every loop closed) | ip/lna_top.sp, lna_top | rfin out iref en b2 b1 b0 vdd vss |
 | Inductor, Q of 10 at 2.44 GHz | ip/inductor_q10.sp | a b |
 | Trim register, RTL | rtl/lna_trim_reg.sv | sclk sdata sload rst_n b2 b1 b0 |
@@ -105,7 +112,7 @@ The layout needs KLayout with its Python module (`klayout` on PATH and `$PYTHON_
 
 The block netlists carry no wire loads: the wiring comes from the drawn core's extraction (757 fF in all; 76 fF at `g`, 62 fF at `gp`, 123 fF at `x`). The junction areas in the schematic are left to the kit's models, which compute them from w and ng. The three inductors are the lumped Q = 10 model, outside the drawn core.
 
-The port `fb` of the transresistance stage is the end of Rf at `x`. The core brings `x` and `fb` out, and lna_top joins them outside the drawn cell, so the loop bench breaks that loop in lna_open. lna_open also leaves each servo loop of the bias open between its replica drain (`xn1`, `xp1`, `xp2`) and its servo input (`sense1` to `sense3`). The bank brings its unit nodes out so that the core names them (`bank_n0` to `bank_n2d`) and the supply bench watches their discharge on the schematic and on the extraction alike.
+The port `fb` of the transresistance stage is the end of Rf at `x`. The core brings `x` and `fb` out, and lna_top joins them outside the drawn cell, so the loop bench breaks that loop in lna_open. lna_open also leaves each servo loop of the bias open between its replica drain (`xn1`, `xp1`, `xp2`) and its servo input (`sense1` to `sense3`), and the output clamp's loop between the MN3 replica's source (`fr`) and the comparator's gate (`sense4`). The bank brings its unit nodes out so that the core names them (`bank_n0` to `bank_n2d`) and the supply bench watches their discharge on the schematic and on the extraction alike.
 
 Code 4 (`b2` high) is mid code, and a higher code adds capacitance and lowers the input resonance. The tran and supply benches drive the code bits from the trim register's gate-level netlist at transistor level, on the amplifier's vdd: the register is held in reset through the operating point, then loaded over its serial port with the picked code, and each bench checks the three bits before it measures. The other benches drive the code bits from vdd-level sources through 1 kohm.
 
@@ -125,7 +132,9 @@ These figures come from the sparam bench at typical on the extracted core (`sign
 
 ## Power-down
 
-`en` is a vdd-level input on lna_top and lna_bias, high for on. With `en` low the bias pulls each stage's gate to its off rail on the bias side of its gate resistor, stops the servos and mirrors, and sinks the reference current inside the bias, so the amplifier draws 0.381 uA at typical and 5.03 uA at hot (the leakiest corner) besides the reference. No device sits at an RF node for it. The trim register has no enable and keeps its code. `en` rising brings every node back within 1 mV of its operating point in 2.84 us at worst (cold). The supply bench runs two transients side by side on the extracted core with the register at transistor level, each from a 200 ns supply ramp with `en` high and the register held in reset, then the code loaded over the serial port: the first 1.2 us at a 200 ps step for start-up, and 34 us at up to 5 ns with start-up's tail and the idle power (18 to 20 us), `en` low from 20 to 26 us with the standby current averaged over 23 to 26 us, and the wake-up timed from 26 us. The datasheet's Power-down section has the figures at every corner and the model's standby parameters.
+`en` is a vdd-level input on lna_top and lna_bias, high for on. With `en` low the bias stops the servos and mirrors, sinks the reference current inside the bias, and holds each stage's gate at a level that keeps its coupling capacitor near its operating voltage: `g`, `gp` and `gt` at vdd, `gf` at vss, and `vbs` following to vss about 100 ns after MN3 has turned off. The amplifier then draws 0.113 uA at typical and 4.98 uA at hot (the leakiest corner) besides the reference. No device sits at an RF node for it. The trim register has no enable and keeps its code. `en` rising brings every node back within 1 mV of its operating point in 3.41 us at worst (cold).
+
+The supply bench runs two transients side by side on the extracted core with the register at transistor level, each from a 200 ns supply ramp with `en` high and the register held in reset, then the code loaded over the serial port: the first 1.2 us at a 200 ps step for start-up, and 36 us at up to 5 ns with start-up's tail and the idle power (18 to 20 us), `en` low from 20 to 26 us with the standby current averaged over 23 to 26 us, the wake-up timed from 26 us, and a 50 ns low pulse on `en` at 34 us. Both runs are judged for device voltages and for the highest V(out). The datasheet's Power-down section has the figures at every corner and the model's standby parameters.
 
 ## Layout
 
@@ -155,39 +164,40 @@ These figures come from the sparam bench at typical on the extracted core (`sign
 
 ## Planted faults
 
-Each configuration plants its slips, one at a time, in a copy of the project and checks that a row catches each (`faults` in `signoff run`); signoff runs only the named row's bench in the copy. The figures below come from the faults check of the sign-off run named in Results (commit f45c13f). The patches are in `tests/faults/`, and each says in its first lines that it is a deliberate test bug.
+Each configuration plants its slips, one at a time, in a copy of the project and checks that a row catches each (`faults` in `signoff run`); signoff runs only the named row's bench in the copy. The figures below come from the faults check of the sign-off run named in Results. The patches are in `tests/faults/`, and each says in its first lines that it is a deliberate test bug.
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
-| rf_short | signoff/core.toml | the layout script draws Rf 0.78 um long in place of 1.78 um, about 124 ohm in place of 241 ohm (LVS does not compare resistor bodies) | the gain row on the extracted core: 8.85 to 11.32 dB over the five corners against 12 dB |
-| slow_gate_resistor | signoff/sickle.toml | MP2's gate resistor in the bias typed l=30u, about 100 kohm in place of 10 kohm | the start-up row: 10.41 us at typ (`signoff sim signoff/sickle.toml supply --corner typ` on a patched copy, with the supply bench in its final form, against 10 us; in the faults check of the run named in Results, 7.34 to 13.34 us with 3 of 5 corners above the row, on the bench's first shortened form) |
-| mp2_gate_pullup | signoff/sickle.toml | the power-down pull-up on MP2's gate left out of the bias, so MP2 and its replica conduct in standby | the typical standby row: 111.3 uA against 1 uA |
+| rf_short | signoff/core.toml | the layout script draws Rf 0.78 um long in place of 1.78 um, about 124 ohm in place of 241 ohm (LVS does not compare resistor bodies) | the gain row on the extracted core: 10.03 to 12.49 dB over the five corners, four of them under 12 dB |
+| slow_gate_resistor | signoff/sickle.toml | MP2's gate resistor in the bias typed l=30u, about 100 kohm in place of 10 kohm | the start-up row: 7.47 to 18.05 us over the five corners, four of them above 10 us |
+| mp2_gate_pullup | signoff/sickle.toml | the power-down pull-up on MP2's gate left out of the bias, so MP2 and its replica conduct in standby | the typical standby row: 91.4 uA against 1 uA |
+| old_standby_levels | signoff/sickle.toml | the first standby levels of the power-down: the MN1 servo output pulled to vss, so `g` sits at vss beside `gp` at vdd, and the MN3 pull-down behind the 20 kohm gate resistor | the typical device-voltage row: 18.1 mV against 50 mV, MP1 at 1.582 V between `gp` and `x` 0.46 us after the wake (the row's own copy at typ, one supply run; the same run puts V(out) at 0.703 V on the sleep) |
 | servo_comp_cap | signoff/sickle.toml | the MP1 servo's first compensation capacitor typed w=7.5u in place of 75u (6.2 pF in all in place of 13.8 pF) | not caught: the loop keeps 46.9 degrees at fast against 45; a listed miss on `signoff/pending` (design notes, A planted compensation slip that the servo row cannot see) |
-| rf_rsil | signoff/sickle.toml | Rf drawn and netlisted as rsil in place of rppd, same body (rebuilt with `make layout`) | the gain row on the extracted core: -11.86 to -9.38 dB over the five corners against 12 dB |
-| model_tia_pole | signoff/sickle.toml | the capacitive term of the model's transresistance stage left out, so the model's stage has no pole (rebuilt with `make model`) | the model row: 2.55 to 3.78 dB over the five corners against 1 dB |
+| rf_rsil | signoff/sickle.toml | Rf drawn and netlisted as rsil in place of rppd, same body (rebuilt with `make layout`) | the gain row on the extracted core: -10.77 to -8.12 dB over the five corners against 12 dB |
+| model_tia_pole | signoff/sickle.toml | the capacitive term of the model's transresistance stage left out, so the model's stage has no pole (rebuilt with `make model`) | the model row: 2.50 to 3.71 dB over the five corners against 1 dB |
 | trim_shift_order | signoff/sickle.toml | the trim register's shift register runs the other way, so codes load bit-reversed | the logic bench: 31 failures against 0 |
 
 ## Benches and product code
 
 | Bench | Kind | Figures | CPU a corner, extracted core |
 |---|---|---|---|
-| sparam | command: `.op` once, handed on as nodesets; trim; S-parameters with DC-blocked 50 ohm ports at every code (0.1 to 10 GHz and 2.0 to 3.6 GHz); gain into the mixer load. A mismatch sample runs the trim points and the gain only | code, s11_mid_db, s11_picked_db, s11_db, gain_db, shift_up_pct, shift_down_pct, f0_code*_ghz, rezin_code*_ohm, k_min, delta_max, dc_vp1_ua, dc_vp2_ua, vyx_mv | 25 s (a mismatch sample 16 s) |
-| noise | command: trim, then `.noise` over the band | nf_db, nf_centre_db | 17 s |
-| ip3 | command: trim, then two tones at 2.43 and 2.45 GHz at -40 and -35 dBm a tone, two runs side by side, 30 ns settle and a 10 ps step; fails a run whose steps were cut unevenly | iip3_dbm, iip3_high_dbm, im3_slope | 6.4 min |
-| tran | command: trim, the register loaded at a 1 ns sclk period, then a -40 dBm tone at 2.44 GHz, 4 ps step, 12 periods fitted after a 10 ns wait | gain_db, out_mv | 2.0 min |
-| supply | command: trim, then a 200 ns vdd ramp with the register in reset and the code loaded at a 10 ns sclk period, in two runs side by side: the first 1.2 us at a 200 ps step, and 34 us at up to 5 ns (start-up against the values at 20 us, idle power, `en` low 20 to 26 us for the standby current, wake-up) | power_mw, settle_us, standby_ua, wake_us | about 6 min (2.9 min of wall time) |
-| headroom | command, schematic netlists: `.op`, then VDS - VDSAT (from the PSP model's `vdss`) of every device that must be saturated | min_margin_mv, devices | 3 s (schematic) |
-| loop | deck: Tian's method between `fb` and `x` in lna_open, the whole amplifier attached | pm_deg, ugf_ghz | 31 s |
-| servo | deck: Tian's method at each of the three servo loops of the bias in lna_open | pm_deg (one for each loop), ugf1_mhz to ugf3_mhz | 38 s |
-| model | command: trim, Zin of all eight codes, the stages' block runs, one-tone compression and a run with `en` low on the transistors; fits the model, runs it enabled and with `en` low, and compares it with the whole transistor amplifier | gain_error_db, gain and NF of both at 2.44 GHz and over the band, every fitted parameter | 3.8 min |
+| sparam | command: `.op` once, handed on as nodesets; trim; S-parameters with DC-blocked 50 ohm ports at every code (0.1 to 10 GHz and 2.0 to 3.6 GHz); gain into the mixer load. A mismatch sample runs the trim points and the gain only | code, s11_mid_db, s11_picked_db, s11_db, gain_db, shift_up_pct, shift_down_pct, f0_code*_ghz, rezin_code*_ohm, k_min, delta_max, dc_vp1_ua, dc_vp2_ua, vyx_mv | 16 s |
+| noise | command: trim, then `.noise` over the band; prints the NF with each gate resistor of the bias left out | nf_db, nf_centre_db | 12 s |
+| ip3 | command: trim, then two tones at 2.43 and 2.45 GHz at -40 and -35 dBm a tone, two runs side by side, 30 ns settle and a 10 ps step; fails a run whose steps were cut unevenly | iip3_dbm, iip3_high_dbm, im3_slope | 4.7 min (2.5 min of wall time) |
+| tran | command: trim, the register loaded at a 1 ns sclk period, then a -40 dBm tone at 2.44 GHz, 4 ps step, 12 periods fitted after a 10 ns wait; every transistor's terminal voltages judged | gain_db, out_mv, soa_margin_mv | 1.3 min |
+| supply | command: trim, then a 200 ns vdd ramp with the register in reset and the code loaded at a 10 ns sclk period, in two runs side by side: the first 1.2 us at a 200 ps step, and 36 us at up to 5 ns (start-up against the values at 20 us, idle power, `en` low 20 to 26 us for the standby current, wake-up, a 50 ns `en` pulse at 34 us); every transistor's terminal voltages and the highest V(out) over both runs | power_mw, settle_us, standby_ua, wake_us, soa_margin_mv, out_peak_v | 3.6 min (2.2 min of wall time) |
+| headroom | command, schematic netlists: `.op`, then VDS - VDSAT (from the PSP model's `vdss`) of every device that must be saturated | min_margin_mv, devices | 2 s (schematic) |
+| loop | deck: Tian's method between `fb` and `x` in lna_open, the whole amplifier attached | pm_deg, ugf_ghz | 15 s |
+| servo | deck: Tian's method at each of the three servo loops and the clamp loop of the bias in lna_open; the clamp prints its peak loop gain where it never reaches unity | pm_deg (one for each loop that crosses unity), ugf1_mhz to ugf3_mhz, clamp_ugf_mhz or clamp_peak_db | 39 s |
+| model | command: trim, Zin of all eight codes, the stages' block runs, one-tone compression and a run with `en` low on the transistors; fits the model, runs it enabled and with `en` low, and compares it with the whole transistor amplifier | gain_error_db, gain and NF of both at 2.44 GHz and over the band, every fitted parameter | 2.6 min (1.5 min of wall time) |
 | logic | command, no corner: the register in Icarus through d_cosim driving the model in ngspice, all eight codes loaded; and the Icarus reset test | failures, unknown_outputs | |
 | flow | command, no corner: the kit's stock OpenROAD flow on the register, slow and fast Liberty corners, 5% derate, then the platform's KLayout DRC | violations, setup_slack_ns, hold_slack_ns | |
 
-The CPU column gives user and system time of single runs at typical: supply, model, loop and servo from `/usr/bin/time signoff sim signoff/sickle.toml BENCH --corner typ`, four such runs side by side; sparam, noise, ip3, tran and headroom from the runs recorded in doc/design_notes.md, made before the bias repairs and the power-down.
+The CPU column gives user and system time of single runs at typical from `/usr/bin/time signoff sim signoff/sickle.toml BENCH --corner typ --samples 0`, each bench alone on the 8-core machine, on the circuit as committed. A mismatch sample of sparam (the trim points and the gain only) was last timed at 16 s, before the bias repairs and the power-down, and has not been timed again.
 
 Every bench checks its operating point after `.op` with the source attached and stops on a wrong one: V(g) must lie within 20 mV of the MN1 replica's gate, I(MN1) and I(MP1) within 5% of 4 mA, V(x) within 0.50 to 0.75 V, V(y) within 150 mV of V(x), and V(out) within 0.35 to 0.70 V. The limits are written once, in `sickle/bench.py`; the command benches apply them themselves, and the plain decks print `op_*` figures that `benches/op_check.py` judges after each run.
 
-The measurements (S-parameters, voltage gain from half the source EMF, Rollett K and |delta|, NF referred to a 290 K source at any die temperature, two-tone IIP3 and the trim pick) are in `sickle/rf.py`, and `sickle/raw.py` reads ngspice raw files through spicelib. Both raise an error on a missing or garbled input and never return a made-up number. The tests in `tests/` check them against a resistive attenuator at 27 C and at 85 C, a polynomial of known IP3, S11 minima in both orders, and missing and garbled raw files. Further tests check the model fit (`sickle/model_fit.py`) on networks of known values, the logic bench's checks (`sickle/trim_logic.py`), the flow report reader (`sickle/flow_report.py`) on report excerpts in `tests/cases/flow/`, the serial load waveforms, the settle-time reader, the runner of outside tools (`sickle/external.py`), the plots, and that the committed gate-level register equals a fresh synthesis. No pytest case is a listed miss at present; the planted fault servo_comp_cap is one (see Planted faults).
+The measurements (S-parameters, voltage gain from half the source EMF, Rollett K and |delta|, NF referred to a 290 K source at any die temperature, two-tone IIP3 and the trim pick) are in `sickle/rf.py`, and `sickle/raw.py` reads ngspice raw files through spicelib. Both raise an error on a missing or garbled input and never return a made-up number. The tests in `tests/` check them against a resistive attenuator at 27 C and at 85 C, a polynomial of known IP3, S11 minima in both orders, and missing and garbled raw files. Further tests check the model fit (`sickle/model_fit.py`) on networks of known values, the logic bench's checks (`sickle/trim_logic.py`), the flow report reader (`sickle/flow_report.py`) on report excerpts in `tests/cases/flow/`, the serial load waveforms, the settle-time reader, the device-voltage check (`sickle/soa.py`: the worst device and pair in either order, margins worked by hand, the kit's standard cells, the kit's model card, and a missing node, garbled netlist, undefined subcircuit, empty raw file or card without a limit, each of which must fail), the runner of outside tools (`sickle/external.py`), the plots, and that the committed gate-level register equals a fresh synthesis. No pytest case is a listed miss at present; the planted fault servo_comp_cap is one (see Planted faults).
 
 ## Documents
 

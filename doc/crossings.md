@@ -50,23 +50,26 @@ A row marked (typical only) is one that the specification states at the typical 
 
 | Row | Limit | fast_hot_high | typ_hot_high | slow_fastpass | fast_slowpass |
 |---|---|---|---|---|---|
-| gain | at least 12 | 13.46 dB, met | 13.5173 dB, met | 13.1658 dB, met | 15.348 dB, met |
-| s11 | at most -9 | -22.3518 dB, met | -22.0223 dB, met | -22.854 dB, met | -22.5548 dB, met |
-| trim_up (typical only) | at least 5 | 13.6616 %, met | 13.7924 %, met | 13.9654 %, met | 18.7212 %, met |
-| trim_down (typical only) | at least 5 | 6.6053 %, met | 6.64049 %, met | 6.6297 %, met | 8.15863 %, met |
-| k | at least 1 | 55.6684, met | 56.5188, met | 59.6107, met | 47.2514, met |
-| delta | at most 1 | 0.439152, met | 0.440878, met | 0.446821, met | 0.437363, met |
-| nf | at most 4.5 | 3.67521 dB, met | 3.68441 dB, met | 3.78317 dB, met | 2.25912 dB, met |
-| nf_stretch (stretch) | at most 3.5 | 3.67521 dB, missed | 3.68441 dB, missed | 3.78317 dB, missed | 2.25912 dB, met |
-| iip3 | at least -10 | 1.10612 dBm, met | 1.05027 dBm, met | not run | not run |
-| iip3_stretch (stretch) | at least -6 | 1.10612 dBm, met | 1.05027 dBm, met | not run | not run |
-| tia_stability | at least 45 | 93.0923 deg, met | 92.6501 deg, met | 93.6709 deg, met | 93.7866 deg, met |
-| power (typical only) | at most 13 | 13.6874 mW, missed | 13.7115 mW, missed | 10.8373 mW, met | 14.067 mW, missed |
-| startup | at most 10 | 1.06756 us, met | 1.07292 us, met | 1.14706 us, met | 2.85788 us, met |
-| standby_typ (typical only) | at most 1 | 5.7935 uA, missed | 1.8631 uA, missed | 0.4361 uA, met | 0.4692 uA, met |
-| standby | at most 20 | 5.7935 uA, met | 1.8631 uA, met | 0.4361 uA, met | 0.4692 uA, met |
-| wake | at most 5 | 1.17777 us, met | 1.29844 us, met | 1.3645 us, met | 2.62314 us, met |
-| servo_stability | at least 45 | 62.6783 deg, met | 63.4971 deg, met | 70.2217 deg, met | 67.0484 deg, met |
+| gain | at least 12 | 14.693 dB, met | 14.7178 dB, met | 14.2752 dB, met | 16.63 dB, met |
+| s11 | at most -9 | -22.2345 dB, met | -21.9239 dB, met | -22.7759 dB, met | -22.4573 dB, met |
+| trim_up (typical only) | at least 5 | 13.6685 %, met | 13.7973 %, met | 13.9659 %, met | 18.7279 %, met |
+| trim_down (typical only) | at least 5 | 6.60893 %, met | 6.64358 %, met | 6.63141 %, met | 8.16279 %, met |
+| k | at least 1 | 48.1383, met | 49.0628, met | 52.2968, met | 40.6481, met |
+| delta | at most 1 | 0.451285, met | 0.453399, met | 0.462616, met | 0.439241, met |
+| nf | at most 4.5 | 3.3467 dB, met | 3.36455 dB, met | 3.50148 dB, met | 2.16748 dB, met |
+| nf_stretch (stretch) | at most 3.5 | 3.3467 dB, met | 3.36455 dB, met | 3.50148 dB, missed | 2.16748 dB, met |
+| iip3 | at least -10 | 1.21581 dBm, met | 1.58328 dBm, met | not run | not run |
+| iip3_stretch (stretch) | at least -6 | 1.21581 dBm, met | 1.58328 dBm, met | not run | not run |
+| tia_stability | at least 45 | 93.4486 deg, met | 92.948 deg, met | 93.8962 deg, met | 93.9604 deg, met |
+| power (typical only) | at most 13 | 13.6872 mW, missed | 13.7115 mW, missed | 10.8373 mW, met | 14.067 mW, missed |
+| startup | at most 10 | 1.06924 us, met | 1.07506 us, met | 1.15139 us, met | 2.86807 us, met |
+| standby_typ (typical only) | at most 1 | 5.5169 uA, missed | 1.2079 uA, missed | 0.3141 uA, met | 0.1281 uA, met |
+| standby | at most 20 | 5.5169 uA, met | 1.2079 uA, met | 0.3141 uA, met | 0.1281 uA, met |
+| wake | at most 5 | 1.8775 us, met | 1.81873 us, met | 1.57089 us, met | 3.95498 us, met |
+| soa_margin | at least 50 | 96.4152 mV, met | 69.9631 mV, met | 295.719 mV, met | 50.8288 mV, met |
+| soa_margin_typ (typical only) | at least 50 | 96.4152 mV, met | 69.9631 mV, met | 295.719 mV, met | 50.8288 mV, met |
+| out_peak | at most 0.7 | 0.620076 V, met | 0.649597 V, met | 0.526849 V, met | 0.677949 V, met |
+| servo_stability | at least 45 | 62.6719 deg, met | 63.4928 deg, met | 70.223 deg, met | 67.013 deg, met |
 
 ### Figures
 
@@ -75,52 +78,56 @@ A row marked (typical only) is one that the specification states at the typical 
 | sparam.dc_vp1_ua | 0 | 0 | 0 | 0 |
 | sparam.dc_vp2_ua | 0 | 0 | 0 | 0 |
 | sparam.code | 4 | 4 | 4 | 3 |
-| sparam.s11_mid_db | -24.339 | -24.029 | -25.091 | -21.097 |
-| sparam.s11_picked_db | -24.339 | -24.029 | -25.091 | -25 |
-| sparam.s11_db | -22.352 | -22.022 | -22.854 | -22.555 |
+| sparam.s11_mid_db | -24.199 | -23.907 | -24.989 | -21.045 |
+| sparam.s11_picked_db | -24.199 | -23.907 | -24.989 | -24.871 |
+| sparam.s11_db | -22.235 | -21.924 | -22.776 | -22.457 |
 | sparam.s11_min_mid_ghz | 2.49 | 2.5 | 2.49 | 2.41 |
 | sparam.s11_min_picked_ghz | 2.49 | 2.5 | 2.49 | 2.5 |
-| sparam.f0_code0_ghz | 2.8264 | 2.8358 | 2.8317 | 2.8702 |
-| sparam.rezin_code0_ohm | 64.851 | 65.019 | 65.281 | 63.979 |
-| sparam.f0_code4_ghz | 2.4867 | 2.4921 | 2.4847 | 2.4176 |
-| sparam.rezin_code4_ohm | 45.011 | 44.977 | 45.499 | 42.031 |
-| sparam.f0_code7_ghz | 2.3225 | 2.3266 | 2.32 | 2.2204 |
-| sparam.rezin_code7_ohm | 37.012 | 36.93 | 37.502 | 33.986 |
-| sparam.shift_up_pct | 13.662 | 13.792 | 13.965 | 18.721 |
-| sparam.shift_down_pct | 6.6053 | 6.6405 | 6.6297 | 8.1586 |
-| sparam.k_min | 55.668 | 56.519 | 59.611 | 47.251 |
-| sparam.delta_max | 0.43915 | 0.44088 | 0.44682 | 0.43736 |
-| sparam.vyx_mv | 31.162 | 22.218 | -2.9071 | 24.825 |
-| sparam.gain_db | 13.46 | 13.517 | 13.166 | 15.348 |
+| sparam.f0_code0_ghz | 2.8278 | 2.8369 | 2.8323 | 2.8714 |
+| sparam.rezin_code0_ohm | 64.737 | 64.913 | 65.195 | 63.873 |
+| sparam.f0_code4_ghz | 2.4878 | 2.4929 | 2.4852 | 2.4184 |
+| sparam.rezin_code4_ohm | 44.942 | 44.914 | 45.448 | 41.979 |
+| sparam.f0_code7_ghz | 2.3233 | 2.3273 | 2.3204 | 2.221 |
+| sparam.rezin_code7_ohm | 36.962 | 36.884 | 37.464 | 33.951 |
+| sparam.shift_up_pct | 13.668 | 13.797 | 13.966 | 18.728 |
+| sparam.shift_down_pct | 6.6089 | 6.6436 | 6.6314 | 8.1628 |
+| sparam.k_min | 48.138 | 49.063 | 52.297 | 40.648 |
+| sparam.delta_max | 0.45128 | 0.4534 | 0.46262 | 0.43924 |
+| sparam.vyx_mv | 31.169 | 22.219 | -2.9069 | 24.825 |
+| sparam.gain_db | 14.693 | 14.718 | 14.275 | 16.63 |
 | noise.code | 4 | 4 | 4 | 3 |
-| noise.nf_centre_db | 3.6168 | 3.6261 | 3.721 | 2.218 |
-| noise.nf_db | 3.6752 | 3.6844 | 3.7832 | 2.2591 |
+| noise.nf_centre_db | 3.288 | 3.3061 | 3.4391 | 2.1268 |
+| noise.nf_db | 3.3467 | 3.3645 | 3.5015 | 2.1675 |
 | ip3.code | 4 | 4 | not run | not run |
-| ip3.im3_slope | 3.0574 | 3.0077 | not run | not run |
-| ip3.iip3_high_dbm | 0.96027 | 1.0287 | not run | not run |
-| ip3.iip3_dbm | 1.1061 | 1.0503 | not run | not run |
+| ip3.im3_slope | 3.0663 | 3.0622 | not run | not run |
+| ip3.iip3_high_dbm | 1.0478 | 1.4259 | not run | not run |
+| ip3.iip3_dbm | 1.2158 | 1.5833 | not run | not run |
 | loop.op_v_g | 0.52352 | 0.57667 | 0.62777 | 0.5799 |
 | loop.op_v_replica | 0.52352 | 0.57667 | 0.62777 | 0.57991 |
-| loop.op_i_mn1 | 0.0040561 | 0.0040161 | 0.0038854 | 0.0041814 |
+| loop.op_i_mn1 | 0.0040562 | 0.0040162 | 0.0038854 | 0.0041814 |
 | loop.op_i_mp1 | 0.0039148 | 0.0039154 | 0.0038986 | 0.0040865 |
 | loop.op_v_x | 0.5221 | 0.57962 | 0.64117 | 0.57711 |
 | loop.op_v_y | 0.55327 | 0.60183 | 0.63826 | 0.60193 |
-| loop.op_v_out | 0.53101 | 0.57207 | 0.42342 | 0.57331 |
-| loop.pm_deg | 93.092 | 92.65 | 93.671 | 93.787 |
-| loop.ugf_ghz | 1.5253 | 1.5268 | 1.491 | 1.3919 |
+| loop.op_v_out | 0.53095 | 0.57206 | 0.42342 | 0.57331 |
+| loop.pm_deg | 93.449 | 92.948 | 93.896 | 93.96 |
+| loop.ugf_ghz | 1.5291 | 1.5305 | 1.4936 | 1.3959 |
 | supply.code | 4 | 4 | 4 | 3 |
-| supply.settle_us | 1.0676 | 1.0729 | 1.1471 | 2.8579 |
+| supply.settle_us | 1.0692 | 1.0751 | 1.1514 | 2.8681 |
 | supply.power_mw | 13.687 | 13.711 | 10.837 | 14.067 |
-| supply.standby_ua | 5.7935 | 1.8631 | 0.4361 | 0.4692 |
-| supply.wake_us | 1.1778 | 1.2984 | 1.3645 | 2.6231 |
+| supply.standby_ua | 5.5169 | 1.2079 | 0.3141 | 0.1281 |
+| supply.wake_us | 1.8775 | 1.8187 | 1.5709 | 3.955 |
+| supply.soa_margin_mv | 96.415 | 69.963 | 295.72 | 50.829 |
+| supply.out_peak_v | 0.62008 | 0.6496 | 0.52685 | 0.67795 |
 | servo.op_v_g | 0.52352 | 0.57667 | 0.62777 | 0.5799 |
 | servo.op_v_replica | 0.52352 | 0.57667 | 0.62777 | 0.57991 |
-| servo.op_i_mn1 | 0.0040561 | 0.0040161 | 0.0038854 | 0.0041814 |
+| servo.op_i_mn1 | 0.0040562 | 0.0040162 | 0.0038854 | 0.0041814 |
 | servo.op_i_mp1 | 0.0039148 | 0.0039154 | 0.0038986 | 0.0040865 |
 | servo.op_v_x | 0.5221 | 0.57962 | 0.64117 | 0.57711 |
 | servo.op_v_y | 0.55327 | 0.60183 | 0.63826 | 0.60193 |
-| servo.op_v_out | 0.53101 | 0.57207 | 0.42342 | 0.57331 |
-| servo.pm_deg | 62.678..78.061 | 63.497..78.408 | 70.222..79.573 | 67.048..78.475 |
-| servo.ugf1_mhz | 16.427 | 16.38 | 15.944 | 19.967 |
-| servo.ugf2_mhz | 8.2564 | 8.0567 | 6.2314 | 6.8704 |
-| servo.ugf3_mhz | 5.2484 | 5.0485 | 4.2608 | 9.4745 |
+| servo.op_v_out | 0.53095 | 0.57206 | 0.42342 | 0.57331 |
+| servo.pm_deg | 62.672..127.98 | 63.493..132.36 | 70.223..78.703 | 67.013..115.16 |
+| servo.ugf1_mhz | 16.415 | 16.36 | 15.922 | 19.95 |
+| servo.ugf2_mhz | 8.2577 | 8.0577 | 6.2314 | 6.8705 |
+| servo.ugf3_mhz | 5.2363 | 5.0373 | 4.2531 | 9.4431 |
+| servo.clamp_ugf_mhz | 6.9431 | 5.3201 |  | 25.418 |
+| servo.clamp_peak_db |  |  | -30.33 |  |

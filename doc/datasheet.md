@@ -35,7 +35,7 @@ The core (inverter stage, trim bank, transresistance stage, follower and their c
 | rfin | input | RF input, to the antenna side through the pad. Lg is placed between `rfin` and the core. |
 | out | output | RF output to the mixer's switch input, DC-coupled at 0.53 V at typical (0.38 V at cold to 0.57 V at fast; the bias clamps it from above) |
 | iref | input | bias reference, 100 uA into the pin; sunk to vss inside the bias while `en` is low |
-| en | input | enable, vdd level, high for on. Low powers the amplifier down (see Power-down). It drives one inverter and four small PMOS switches, 6.5 um of 0.13 um gate in all. |
+| en | input | enable, vdd level, high for on. Low powers the amplifier down (see Power-down). It drives one inverter and five small PMOS switches, 6.5 um of gate at 0.13 um and 1 um at 2 um. |
 | b2, b1, b0 | input | trim code, b2 is the MSB. A higher code adds capacitance at the gate node and lowers the input resonance. Connect them to the trim register's outputs. |
 | vdd | supply | 1.2 V |
 | vss | supply | ground |
@@ -96,22 +96,38 @@ The transient and supply testbenches load the register far faster than this tabl
 
 ## Power-down
 
-`en` (active high, vdd level) turns the amplifier on. With `en` low the bias pulls each stage's gate to its off rail on the bias side of its gate resistor (the MN1 replica's gate, and so `g`, `gf` and `vbs`, to vss; `gp` and `gt` to vdd), stops the servo tails and mirrors, pulls the three replica drains to vss, and sinks the reference current to vss inside the bias. No device is added at an RF node. The trim register sits on vdd and has no enable, so it keeps its code through standby; the supply testbench checks the three bits after a sleep and a wake. `en` drives one inverter and four small PMOS switches in the bias, 6.5 um of 0.13 um gate in all.
+`en` (active high, vdd level) turns the amplifier on. With `en` low the bias stops the servo tails and mirrors, pulls the three replica drains to vss, sinks the reference current to vss inside the bias, and sets each stage's gate to a standby level chosen so that no edge of `en` or of the supply takes any device past the kit's 1.6 V limits. `gp`, `gt` and, through a weak pull-up, `g` go to vdd, so CC1 keeps about its operating voltage and both stage-1 gates move down together on a wake. `gf` is pulled straight to vss, so MN3 turns off within nanoseconds, and `vbs` follows through its 20 kohm and 5 pF about 100 ns later, so the follower's sink turns off last and `out` falls on a sleep. With `g` high, MN1 conducts in standby and holds `x` at vss; MP1, MP2 and MN3 are off, so no current path remains. No device is added at an RF node. The trim register sits on vdd and has no enable, so it keeps its code through standby; the supply testbench checks the three bits after a sleep and a wake. `en` drives one inverter and five small PMOS switches in the bias, 6.5 um of gate at 0.13 um and 1 um at 2 um.
 
 | Parameter | Condition | typ | slow | cold | fast | hot | Limit |
 |---|---|---|---|---|---|---|---|
-| Standby current, mean over 23 to 26 us (uA) | `en` low, reference not counted | 0.381 | 0.488 | 0.146 | 0.426 | 5.03 | 1 or less at typ, 20 or less |
-| Standby current, largest in that window (uA) | the same | 0.480 | 0.599 | 0.243 | 0.521 | 5.08 | |
-| Wake-up time (us) | `en` rising to every node within 1 mV | 1.93 | 2.25 | 2.84 | 1.56 | 1.17 | 5 or less |
-| Start-up time (us) | end of a 200 ns vdd ramp, `en` high | 1.76 | 2.09 | 2.61 | 1.36 | 1.03 | 10 or less |
-| Gain with `en` low at 2.44 GHz (dB) | -40 dBm tone, transistors | -26.3 | -27.1 | -26.8 | -25.9 | -26.3 | |
-| Gain with `en` low, model (dB) | the same, the fitted model | -26.2 | -27.0 | -26.7 | -25.8 | -26.2 | |
+| Standby current, mean over 23 to 26 us (uA) | `en` low, reference not counted | 0.113 | 0.328 | 0.009 | 0.123 | 4.98 | 1 or less at typ, 20 or less |
+| Standby current, largest in that window (uA) | the same | 0.132 | 0.380 | 0.033 | 0.127 | 5.06 | |
+| Wake-up time (us) | `en` rising to every node within 1 mV | 2.53 | 2.74 | 3.41 | 2.24 | 1.56 | 5 or less |
+| Start-up time (us) | end of a 200 ns vdd ramp, `en` high | 1.76 | 2.10 | 2.61 | 1.36 | 1.03 | 10 or less |
+| Highest V(out) (V) | start-up, sleep, wake and a 50 ns `en` pulse | 0.619 | 0.541 | 0.544 | 0.667 | 0.523 | 0.70 or less |
+| Least device-voltage margin to 1.6 V (mV) | every transistor, the same sequence | 176.3 | 295.1 | 287.8 | 41.7 | 343.9 | 50 or more |
+| The same, the amplifier's devices alone (mV) | the register left out | 326.6 | 377.5 | 328.9 | 221.0 | 482.1 | |
+| Gain with `en` low at 2.44 GHz (dB) | -40 dBm tone, transistors | -17.3 | -17.5 | -17.4 | -17.2 | -16.8 | |
+| Gain with `en` low, model (dB) | the same, the fitted model | -17.2 | -17.4 | -17.3 | -17.1 | -16.7 | |
 
-The current and time figures are from the supply testbench in `signoff run signoff/sickle.toml` (commit f45c13f, extracted core, the register at transistor level); the testbench's final form gave the same figures to four digits at every corner (`signoff sim signoff/sickle.toml supply`, five corners). The standby current is the average of vdd's current over 23 to 26 us of the testbench's long run, 3 us after `en` fell, less the 100 uA of the reference, which the bias sinks from the `iref` pin to vss and which the system may switch off with the amplifier. The wake-up time runs from `en` rising (2 ns edge, through 1 kohm) until every bias, gate, stage and bank node stays within 1 mV of its final value, the same criteria as the start-up row. The hot corner leaks most (ff at 85 C).
+The current, time and voltage figures are from the supply testbench in `signoff run signoff/sickle.toml` (`make signoff` in the working tree of the commit that added the device-voltage check, extracted core, the register at transistor level). The device-voltage margin is the least of 1.6 V less the magnitude of VGS, VGD, VDS, VGB, VDB and VSB over every transistor and every accepted time point of both transients. At fast it falls inside a flip-flop of the trim register while the code is loaded (the kit's sg13g2_dfrbpq_1, an internal node coupled to -0.24 V), which misses the project's 50 mV and is on the pending list; the amplifier's own devices keep 221.0 mV there. The standby current is the average of vdd's current over 23 to 26 us of the testbench's long run, 3 us after `en` fell, less the 100 uA of the reference, which the bias sinks from the `iref` pin to vss and which the system may switch off with the amplifier. The wake-up time runs from `en` rising (2 ns edge, through 1 kohm) until every bias, gate, stage and bank node stays within 1 mV of its final value, the same criteria as the start-up row. The hot corner leaks most (ff at 85 C).
 
-With `en` low the input network stays in place (its match with `en` low was not simulated), and the amplifier passes a small part of a signal through to `out`: about 26 dB below the source EMF's half at 2.44 GHz, some 40 dB under the enabled gain. `out` falls to within 0.5 mV of vss with `en` low. The model testbench measures both on the transistors with a -40 dBm tone (`signoff run signoff/sickle.toml`, model testbench, extracted core), and the model takes them as `a_off` and `vout_off`.
+With `en` low the input network stays in place (its match with `en` low was not simulated), and the amplifier passes a small part of a signal through to `out`: about 17 dB below the source EMF's half at 2.44 GHz, some 33 dB under the enabled gain. `out` falls to within 0.5 mV of vss with `en` low. The model testbench measures both on the transistors with a -40 dBm tone (`signoff run signoff/sickle.toml`, model testbench, extracted core), and the model takes them as `a_off` and `vout_off`.
 
 To use it: keep `en` low while vdd ramps if the receiver starts asleep, or tie it high; raise it 5 us before the first packet; leave `iref` on or off with the amplifier, since the bias sinks it either way.
+
+## Blockers
+
+A large tone at `rfin` reaches the replica bias through the gate resistors, and each servo must then correct the shift of its replica's output. The largest blocker that keeps every servo and the output clamp within 10 mV of regulation at both fast and cold is -30 dBm at 900 MHz and -20 dBm at 2.44 GHz, which covers the -30 dBm out-of-band blocking level that Bluetooth Low Energy receivers are tested with below 2 GHz. From -10 dBm up the MP2 servo leaves regulation during the burst (by up to 226 mV at 900 MHz and 322 mV at 2.44 GHz). The largest errors come at the burst's edges, while the rectified level steps, and every node is back within 1 mV of its operating point 2.0 us or less after a 300 ns burst ends.
+
+| Blocker (dBm) | 900 MHz, fast | 900 MHz, cold | 2.44 GHz, fast | 2.44 GHz, cold |
+|---|---|---|---|---|
+| -30 | 0.13 mV, back at once | 0.92 mV, back at once | 0.35 mV, back at once | 0.03 mV, back at once |
+| -20 | 2.03 mV, 0.09 us | 30.88 mV, 1.05 us | 2.93 mV, 0.04 us | 1.57 mV, 0.06 us |
+| -10 | 42.04 mV, 0.50 us | 221.08 mV, 1.87 us | 55.14 mV, 0.58 us | 64.31 mV, 1.34 us |
+| 0 | 225.88 mV, 0.80 us | 245.99 mV, 1.96 us | 98.14 mV, 0.46 us | 321.82 mV, 2.00 us |
+
+Each cell gives the largest error of any replica output during the burst and the time after the burst until every node is back within 1 mV. The figures come from `make blockers` on the extracted core (300 ns bursts of available power from the 50 ohm source, at the trim code picked at each corner); doc/blockers.md has every servo's error.
 
 ## Operating conditions
 
@@ -130,31 +146,33 @@ The figures below are simulated at five corners: typical (tt, 1.20 V, 27 C), slo
 
 Each figure is taken at the trim code that the testbench picks at that corner: code 3 at typ, slow and cold, code 4 at fast and hot. Every corner has an extracted column (E); the model column (M) stands beside it where the model describes the row, and typical has a schematic column (S).
 
-- E: `signoff run signoff/sickle.toml` (commit f45c13f, on a clean clone through `.ci/run`), which simulates lna_core from its extracted layout (capacitance only) with the bias, the inductors and, in the transient and supply testbenches, the trim register at transistor level. The headroom row comes from the schematic netlists in the same run, since a capacitance-only extraction leaves DC unchanged.
-- S: `signoff sim signoff/sickle.toml sparam noise tran ip3 supply loop servo --schematic --corner typ --samples 0`, the same testbenches on the hand-written netlists of the core, with no wire loads; there the input resonance sits higher and the trim picks code 6.
+- E: `signoff run signoff/sickle.toml` (`make signoff` in the working tree of the commit that added the device-voltage check), which simulates lna_core from its extracted layout (capacitance only) with the bias, the inductors and, in the transient and supply testbenches, the trim register at transistor level. The headroom row comes from the schematic netlists in the same run, since a capacitance-only extraction leaves DC unchanged.
+- S: `signoff sim signoff/sickle.toml sparam noise tran ip3 supply loop servo --schematic --corner typ --samples 0`, the same testbenches on the hand-written netlists of the core, with no wire loads; there the input resonance sits higher and the trim picks code 6. The sparam, noise, tran, ip3 and loop runs of this column were made before the clamp replica's sink took MN4's gate, a change that leaves every operating-point figure at typical unchanged to the fifth digit; supply and servo were run after it.
 - M: the Verilog-A model fitted at that corner by the `model` testbench in the same sign-off run (figures `gain_band_model_db` and `nf_band_model_db`); the model's IIP3 at typical comes from `make model-curves` (see Model below). A dash marks a row that the model does not describe: it has no reverse path (so Rollett K is unbounded), no supply ramp and no loops.
 
 | Row | Limit | typ S | typ E | typ M | slow E | slow M | cold E | cold M | fast E | fast M | hot E | hot M |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Voltage gain, 2.40 to 2.48 GHz (dB) | 12 or more | 15.20 | 14.42 | 14.40 | 14.10 | 14.06 | 15.00 | 14.99 | 14.41 | 14.40 | 13.01 | 12.99 |
-| NF, 2.40 to 2.48 GHz, 290 K source (dB) | 4.5 or less | 2.81 | 2.85 | 2.82 | 3.44 | 3.40 | 2.36 | 2.33 | 2.49 | 2.47 | 3.76 | 3.72 |
-| S11 after trim, in band (dB) | -9 or less | -19.5 | -21.7 | - | -28.7 | - | -22.9 | - | -19.3 | - | -23.4 | - |
+| Voltage gain, 2.40 to 2.48 GHz (dB) | 12 or more | 16.32 | 15.64 | 15.62 | 15.22 | 15.18 | 16.18 | 16.17 | 15.69 | 15.68 | 14.20 | 14.19 |
+| NF, 2.40 to 2.48 GHz, 290 K source (dB) | 4.5 or less (stretch 3.5) | 2.65 | 2.69 | 2.66 | 3.30 | 3.26 | 2.28 | 2.25 | 2.30 | 2.28 | 3.44 | 3.40 |
+| S11 after trim, in band (dB) | -9 or less | -19.5 | -21.6 | - | -28.6 | - | -22.8 | - | -19.2 | - | -23.3 | - |
 | Trim shift up, code 4 to 0 (%) | 5 or more at typ | 23.3 | 16.4 | | 18.2 | | 19.3 | | 14.6 | | 13.6 | |
-| Trim shift down, code 4 to 7 (%) | 5 or more at typ | 9.52 | 7.45 | | 7.86 | | 8.21 | | 6.91 | | 6.55 | |
-| Rollett K, 0.1 to 10 GHz, every code | above 1 | 42.1 | 52.6 | - | 55.0 | - | 51.5 | - | 51.2 | - | 57.8 | - |
-| Rollett \|delta\|, 0.1 to 10 GHz, every code | below 1 | 0.399 | 0.439 | - | 0.446 | - | 0.441 | - | 0.437 | - | 0.441 | - |
-| IIP3, tones at 2.43 and 2.45 GHz, -40 dBm a tone (dBm) | -10 or more | -0.70 | -0.40 | -1.51 | -2.46 | | -3.41 | | 0.21 | | -0.19 | |
-| Transient gain at 2.44 GHz, -40 dBm tone (dB) | 12 or more | 15.38 | 14.60 | | 14.30 | | 15.19 | | 14.59 | | 13.19 | |
+| Trim shift down, code 4 to 7 (%) | 5 or more at typ | 9.52 | 7.45 | | 7.86 | | 8.22 | | 6.91 | | 6.56 | |
+| Rollett K, 0.1 to 10 GHz, every code | above 1 | 36.9 | 45.6 | - | 48.2 | - | 44.8 | - | 44.0 | - | 50.2 | - |
+| Rollett \|delta\|, 0.1 to 10 GHz, every code | below 1 | 0.402 | 0.447 | - | 0.463 | - | 0.450 | - | 0.439 | - | 0.453 | - |
+| IIP3, tones at 2.43 and 2.45 GHz, -40 dBm a tone (dBm) | -10 or more (stretch -6) | -0.33 | 0.04 | -1.46 | -2.68 | | -3.70 | | 1.12 | | -0.18 | |
+| Transient gain at 2.44 GHz, -40 dBm tone (dB) | 12 or more | 16.50 | 15.83 | | 15.42 | | 16.37 | | 15.87 | | 14.39 | |
 | Supply power, reference included (mW) | 13 or less at typ | 12.48 | 12.48 | - | 10.92 | - | 11.00 | - | 13.95 | - | 11.03 | - |
-| Start-up, end of the 200 ns ramp to operating point (us) | 10 or less | 1.74 | 1.76 | - | 2.09 | - | 2.61 | - | 1.36 | - | 1.03 | - |
-| Standby current, `en` low (uA) | 1 or less at typ, 20 or less | 0.381 | 0.381 | 0.090 | 0.488 | 0.447 | 0.146 | 0 | 0.426 | 0.065 | 5.03 | 5.11 |
-| Wake-up from `en` rising (us) | 5 or less | 1.92 | 1.93 | - | 2.25 | - | 2.84 | - | 1.56 | - | 1.17 | - |
-| Transresistance loop phase margin (deg) | 45 or more | 94.2 | 93.6 | - | 94.9 | - | 95.2 | - | 92.9 | - | 94.3 | - |
-| Servo loops' phase margin, worst of three (deg) | 45 or more | 69.8 | 69.8 | - | 71.8 | - | 66.8 | - | 63.4 | - | 66.5 | - |
+| Start-up, end of the 200 ns ramp to operating point (us) | 10 or less | 1.75 | 1.76 | - | 2.10 | - | 2.61 | - | 1.36 | - | 1.03 | - |
+| Standby current, `en` low (uA) | 1 or less at typ, 20 or less | 0.114 | 0.113 | 0.221 | 0.328 | 0.526 | 0.009 | 0.053 | 0.123 | 0.197 | 4.98 | 5.17 |
+| Wake-up from `en` rising (us) | 5 or less | 2.52 | 2.53 | - | 2.74 | - | 3.41 | - | 2.24 | - | 1.56 | - |
+| Highest V(out), start-up to the 50 ns `en` pulse (V) | 0.70 or less | 0.622 | 0.619 | - | 0.541 | - | 0.544 | - | 0.667 | - | 0.523 | - |
+| Device-voltage margin to 1.6 V, supply and tran testbenches (mV) | 50 or more | 166.0 | 176.3 | - | 295.1 | - | 287.8 | - | 41.7 | - | 343.9 | - |
+| Transresistance loop phase margin (deg) | 45 or more | 94.4 | 93.8 | - | 95.0 | - | 95.3 | - | 93.2 | - | 94.6 | - |
+| Servo and clamp loops' phase margin, worst of four (deg) | 45 or more | 69.8 | 69.8 | - | 71.7 | - | 66.8 | - | 63.4 | - | 66.5 | - |
 | Headroom, least VDS - VDSAT, schematic netlists in every column (mV) | 50 or more | 123.7 | 123.7 | - | 69.8 | - | 80.2 | - | 109.6 | - | 77.8 | - |
-| Model gain at 2.44 GHz against the extracted transistors (dB) | 1 or less | | 0.022 | | 0.039 | | 0.014 | | 0.008 | | 0.017 | |
+| Model gain at 2.44 GHz against the extracted transistors (dB) | 1 or less | | 0.020 | | 0.037 | | 0.012 | | 0.007 | | 0.017 | |
 
-The specification states the trim range and the supply power at typical only; the other corners' figures come from the same runs and gate nothing (power at fast is 13.95 mW, above the 13 mW that the specification sets at typical). The model's standby current is its fit of the transistors' standby current from a transient with `en` low (`idd_off`); at cold the transistors' figure lies within the solver's current tolerance of zero and the fit takes it as zero. Under device mismatch (10 fixed-seed samples at each of typ, cold and hot, same run) the extracted core gives 14.40 to 14.57 dB at typ, 14.97 to 15.13 dB at cold and 13.00 to 13.17 dB at hot, against 12 dB. The IM3 slope between -40 and -35 dBm a tone is 3.00 to 3.06 dB/dB on the extracted core. The NF stretch goal of 3.5 dB is missed at hot (3.76 dB) and met at the other corners; it gates nothing, and the attempts on it are in doc/design_notes.md.
+The specification states the trim range and the supply power at typical only; the other corners' figures come from the same runs and gate nothing (power at fast is 13.95 mW, above the 13 mW that the specification sets at typical). The model's standby current is its fit of the transistors' standby current from a transient with `en` low (`idd_off`). The device-voltage row gives the least of the supply and tran testbenches; the tran testbench alone gives 186.2, 327.4, 297.9, 46.0 and 356.6 mV at typ, slow, cold, fast and hot, and the fast figures of both lie in the trim register (see Power-down). Under device mismatch (10 fixed-seed samples at each of typ, cold and hot, same run) the extracted core gives 15.64 to 15.80 dB at typ, 16.16 to 16.32 dB at cold and 14.21 to 14.37 dB at hot, against 12 dB. The IM3 slope between -40 and -35 dBm a tone is 3.05 to 3.06 dB/dB on the extracted core. The NF stretch goal of 3.5 dB is met at every corner, with 3.44 dB at hot.
 
 The register's supply current is part of the power row.
 
@@ -182,7 +200,7 @@ The model's compression curve and trim map are in Model below.
 - The testbench's 1 nF DC blocks at both ports are de-embedded. `out` sits at a DC level near 0.5 V, so a system simulation that puts a DC path on port 2 must block it.
 - The files hold no noise parameters, since ngspice's `.noise` gives the noise figure from one source impedance only; take the NF from the Results table. They are small-signal views at the operating point with `en` high.
 
-S21 is referred to 50 ohm at both ports, so it differs from the specification's gain from half the source EMF into the mixer load alone. In the band, the views of `make views` give at the picked codes a worst |S11| of -21.8, -28.8, -22.9, -19.4 and -23.5 dB at typ, slow, cold, fast and hot, within 0.2 dB of the sparam testbench's in-band S11 with its blocks in place, and |S21| of 10.3 to 10.8 dB at typ (8.8 to 9.2 dB at hot).
+S21 is referred to 50 ohm at both ports, so it differs from the specification's gain from half the source EMF into the mixer load alone. In the band, the views of `make views` give at the picked codes a worst |S11| of -21.7, -28.7, -22.9, -19.3 and -23.4 dB at typ, slow, cold, fast and hot, within 0.2 dB of the sparam testbench's in-band S11 with its blocks in place, and |S21| of 11.1 to 11.5 dB at typ (9.5 to 9.9 dB at hot).
 
 ## Model
 
@@ -234,21 +252,21 @@ The figures come from `signoff run signoff/sickle.toml` (model testbench, each c
 
 | Check | typ | slow | cold | fast | hot | Run |
 |---|---|---|---|---|---|---|
-| Gain at 2.44 GHz, transistors / model (dB) | 14.62 / 14.60 | 14.32 / 14.28 | 15.22 / 15.20 | 14.61 / 14.60 | 13.21 / 13.19 | `signoff run signoff/sickle.toml` |
-| Gain error at 2.44 GHz (dB), limit 1 | 0.022 | 0.039 | 0.014 | 0.008 | 0.017 | the same |
-| Least gain over the band, transistors / model (dB) | 14.42 / 14.40 | 14.10 / 14.06 | 15.00 / 14.99 | 14.41 / 14.40 | 13.01 / 12.99 | the same |
-| Largest gain error over the band (dB) | 0.023 | 0.041 | 0.016 | 0.010 | 0.020 | the same |
-| NF at 2.44 GHz, transistors / model (dB) | 2.80 / 2.81 | 3.38 / 3.39 | 2.32 / 2.33 | 2.45 / 2.46 | 3.70 / 3.72 | the same |
-| Largest NF over the band, transistors / model (dB) | 2.85 / 2.82 | 3.44 / 3.40 | 2.36 / 2.33 | 2.49 / 2.47 | 3.76 / 3.72 | the same |
-| Gain with `en` low at 2.44 GHz, transistors / model (dB) | -26.26 / -26.16 | -27.14 / -27.05 | -26.83 / -26.71 | -25.87 / -25.76 | -26.27 / -26.16 | the same |
+| Gain at 2.44 GHz, transistors / model (dB) | 15.85 / 15.83 | 15.44 / 15.40 | 16.39 / 16.38 | 15.88 / 15.88 | 14.41 / 14.39 | `signoff run signoff/sickle.toml` |
+| Gain error at 2.44 GHz (dB), limit 1 | 0.020 | 0.037 | 0.012 | 0.007 | 0.017 | the same |
+| Least gain over the band, transistors / model (dB) | 15.64 / 15.62 | 15.22 / 15.18 | 16.18 / 16.17 | 15.69 / 15.68 | 14.20 / 14.19 | the same |
+| Largest gain error over the band (dB) | 0.021 | 0.039 | 0.013 | 0.008 | 0.020 | the same |
+| NF at 2.44 GHz, transistors / model (dB) | 2.64 / 2.65 | 3.24 / 3.25 | 2.23 / 2.24 | 2.26 / 2.27 | 3.38 / 3.39 | the same |
+| Largest NF over the band, transistors / model (dB) | 2.69 / 2.66 | 3.30 / 3.26 | 2.28 / 2.25 | 2.30 / 2.28 | 3.44 / 3.40 | the same |
+| Gain with `en` low at 2.44 GHz, transistors / model (dB) | -17.28 / -17.18 | -17.47 / -17.38 | -17.41 / -17.29 | -17.25 / -17.14 | -16.80 / -16.70 | the same |
 | Input resonance, all eight codes | model within 1.4% of the transistors at every corner | | | | | `make model-curves` |
 | Re(Zin) at resonance, all eight codes (ohm) | model -0.9 to +1.3 from the transistors at every corner | | | | | `make model-curves` |
-| S11 at 2.44 GHz, all eight codes | within 0.6 dB at every corner (-31.4 against -32.0 dB at slow code 3, a deep null) | | | | | `make model-curves` |
-| IIP3 at typical, transistors / model (dBm) | -0.40 / -1.51 | | | | | ip3 testbench in the sign-off run, and `make model-curves` |
+| S11 at 2.44 GHz, all eight codes | within 0.5 dB at every corner (-31.3 against -30.8 dB at slow code 3, a deep null) | | | | | `make model-curves` |
+| IIP3 at typical, transistors / model (dBm) | 0.04 / -1.46 | | | | | ip3 testbench in the sign-off run, and `make model-curves` |
 
-The model row compares the composed model with the whole transistor amplifier. Each stage is fitted from its own block run over 1.6 to 3.2 GHz, and the input network over all eight codes, so no parameter is set to make the whole amplifier's gain come out right: the errors above are the error of the model's forms. The planted fault model_tia_pole, which drops the transresistance stage's pole from the model, reads 3.12 dB at typical (`signoff sim signoff/sickle.toml model --corner typ` on a patched copy), and the faults check of the sign-off run counts it as caught. The model's NF matches the transistors' at 2.44 GHz by the fit of vn; over the band it stays within 0.04 dB. ngspice's `.noise` sees the model's `white_noise` sources; the testbench checks that the model's NF is no lower than its input noise alone gives.
+The model row compares the composed model with the whole transistor amplifier. Each stage is fitted from its own block run over 1.6 to 3.2 GHz, and the input network over all eight codes, so no parameter is set to make the whole amplifier's gain come out right: the errors above are the error of the model's forms. The planted fault model_tia_pole, which drops the transresistance stage's pole from the model, reads 2.50 to 3.71 dB over the five corners in the faults check of the sign-off run, which counts it as caught. The model's NF matches the transistors' at 2.44 GHz by the fit of vn; over the band it stays within 0.04 dB. ngspice's `.noise` sees the model's `white_noise` sources; the testbench checks that the model's NF is no lower than its input noise alone gives.
 
-The model's input 1 dB compression point is -10.8 dBm at typical (`make model-curves`). Above about -15 dBm it extrapolates the tanh of the fit: the transistors' P1dB was not simulated.
+The model's input 1 dB compression point is -10.7 dBm at typical (`make model-curves`). Above about -15 dBm it extrapolates the tanh of the fit: the transistors' P1dB was not simulated.
 
 ![Compression](plots/compression.png)
 
@@ -303,7 +321,7 @@ Section 2.4.1.3 already warns that Cgd can reach 1/5 to 1/7 of Cgs in smaller pr
 | Item | Reason |
 |---|---|
 | Planted fault servo_comp_cap is not caught | The MP1 servo's compensation capacitor typed at w=7.5u in place of 75u (6.2 pF in all in place of 13.8 pF) leaves that loop at 46.9 degrees at fast and 57.4 degrees at typical, above the 45 degrees of the servo row, so no row sees it. The 10 kohm in the servo's PMOS source sets much of the loop's damping. It stays a listed miss in `signoff/pending`. |
-| NF stretch goal (3.5 dB) at hot | The extracted core gives 3.76 dB at hot and 3.44 dB or less elsewhere. The stretch goal gates nothing; three attempts are in doc/design_notes.md. |
+| Device-voltage margin at fast | 41.7 mV in the supply testbench and 46.0 mV in the tran testbench against the project's 50 mV, inside the kit's flip-flop sg13g2_dfrbpq_1 of the trim register while the code is loaded; every device stays inside the kit's 1.6 V, and the amplifier's own devices keep 221.0 mV. Three changed registers (the update stage on the inverse of sload, every flip-flop sg13g2_dfrbp_1, the update stage as latches) gave 45.4, 42.7 and 21.6 mV at fast, since each of the kit's sequential cells couples a stacked node past a rail on its own clock and data edges; none was kept. Both rows are on `signoff/pending`. |
 | Supply power at fast | 13.95 mW at fast, 1.32 V; the specification states the 13 mW at typical, where it is 12.48 mW. |
 | Density rules of the register's DRC | The flow's DRC runs the platform's deck without its density rules: on the register's own small die they are die-level fill results that the chip around it decides. |
 | rst_n low pulse width | The flow's constraints time no low pulse on rst_n; the 10 ns in the serial timing table is a recommendation. |

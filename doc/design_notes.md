@@ -177,7 +177,7 @@ The first `.ci/run` on a clean clone with both changes passed but took 30 minute
 
 The follower's gate was tied to vdd through 20 kohm, so `out` sat one VGS below the supply. At ff, 1.32 V and 85 C it reached 0.7264 V, outside the operating-point window of 0.35 to 0.70 V, and every bench stopped there (`signoff sim signoff/sickle.toml sparam --corner fast --at temp=85`). A servo that centres `out` at 0.5 V cannot work, because MN3's gate would need 1.21 V at ss, 1.08 V and -20 C. The bias now clamps from above only. A one-finger replica of MN3 at MN3's current density makes a copy of `out`, and a comparator pulls the follower's bias node `gfr` down once that copy reaches the x reference. Below that level the comparator carries almost nothing and `gfr` stays at vdd, so the low corners are unchanged. The 20 kohm gate resistor still sits between `gfr` and `gf`.
 
-Two sizes were tried first. A single NMOS whose VGS set the clamp level pulled `out` to 0.414 V at typical, and its VGS rises with temperature, the wrong way. A comparator whose pull-up ran at a quarter of the tail clamped 40 mV under the reference and put `out` at 0.442 V at hot. With the pull-up at half the tail, `headroom --corner C` on the schematic gives the levels below (the headroom bench prints the operating point; passives moved `out` by under 1 mV at the crossings tried). At typical the clamp pulls `out` about 20 mV under its natural level. The clamp loop has 15 dB of loop gain at fast and crosses unity at 11 MHz with 158 degrees of margin (a hand deck with voltage injection at the replica gate, not a bench).
+Two sizes were tried first. A single NMOS whose VGS set the clamp level pulled `out` to 0.414 V at typical, and its VGS rises with temperature, the wrong way. A comparator whose pull-up ran at a quarter of the tail clamped 40 mV under the reference and put `out` at 0.442 V at hot. With the pull-up at half the tail, `headroom --corner C` on the schematic gives the levels below (the headroom bench prints the operating point; passives moved `out` by under 1 mV at the crossings tried). At typical the clamp pulls `out` about 20 mV under its natural level. The clamp is a feedback loop of its own. An earlier figure for it (15 dB of loop gain at fast, unity at 11 MHz with 158 degrees) came from a hand deck that injected a voltage at the replica gate only, which leaves out the loading of the comparator input, and it was wrong. The servo bench now breaks the clamp loop between the MN3 replica's source (`fr`) and the comparator's gate with the same Tian probe as the three servo loops. With the 0.5 pF bypass on `gfr`, `signoff sim signoff/sickle.toml servo --corner C` (extracted core, schematic bias) gives 19.2 dB of loop gain at 1 kHz at fast, unity at 22.8 MHz and 129 degrees of margin. At typ, slow, cold and hot the clamp is idle and its loop gain peaks at -7.1, -30.3, -40.3 and -2.7 dB, so the loop can't oscillate there, and the bench prints that peak in place of a margin.
 
 | Point | V(out) (V) | Room to 0.35 and 0.70 V (mV) |
 |---|---|---|
@@ -256,7 +256,19 @@ The noise bench on the extracted core (`signoff sim signoff/sickle.toml noise --
 | 2 | Rf 2.10 um (about 280 ohm) | 3.56 | | no: a further 1 dB of gain at every corner costs IIP3, and hot still misses |
 | 3 | Rf 1.78 um, stage-1 current 10% higher (replica feeds scaled) | 3.65 | | no: 0.58 mW more at typical leaves under 0.05 mW of the power row |
 
-The stretch is met at slow after attempt 1 and missed at hot. At 85 C the channel noise of stage 1 grows with temperature while its gm falls, and the Q = 10 gate inductor (9.2 ohm in series with the 50 ohm source) adds about 0.7 dB that no sizing inside the core removes. Attempts 2 and 3 show that neither lever closes the last 0.2 dB within the power and IIP3 budgets. The row gates nothing and stays printed as missed at hot.
+The stretch was met at slow after attempt 1 and missed at hot. At 85 C the channel noise of stage 1 grows with temperature while its gm falls, and the Q = 10 gate inductor (9.2 ohm in series with the 50 ohm source) adds about 0.7 dB that no sizing inside the core removes. Attempts 2 and 3 did not close the last 0.2 dB within the power and IIP3 budgets.
+
+These attempts looked at the core only, and the lever was in the bias. The 20 kohm rhigh from the MN4 replica to `vbs` had nothing but MN4's gate capacitance at its end, so its noise reached the sink's gate almost unfiltered and appeared at `out`. A 5.0 pF cap_cmim from `vbs` to vss (xcbs) now puts that pole at 1.6 MHz. The noise bench prints the NF with each gate resistor of the bias left out (its output noise taken from the total, every other source unchanged). At hot, `signoff sim signoff/sickle.toml noise --corner hot` (extracted core, schematic bias) gives:
+
+| Resistor | Node | NF with its noise (dB) | NF without it (dB) |
+|---|---|---|---|
+| xrg, 20 kohm | MN1 gate `g` | 3.437 | 3.402 |
+| xrgp, 20 kohm | MP1 gate `gp` | 3.437 | 3.408 |
+| xrgt, 10 kohm | MP2 gate `gt` | 3.437 | 3.431 |
+| xrgf, 20 kohm | MN3 gate `gf` | 3.437 | 3.436 |
+| xrbs, 20 kohm, bypassed | MN4 gate `vbs` | 3.437 | 3.437 |
+
+The gate resistors of MN1 and MP1 sit on the input's own nodes, where a bypass would short the signal, and each costs about 0.03 dB. The NF after the bypass, from the same command at each corner, is 2.69, 3.30, 2.28, 2.30 and 3.44 dB at typ, slow, cold, fast and hot, so the stretch goal is met at every corner.
 
 ## Model bench stopped by the model fault it should catch
 
@@ -278,3 +290,50 @@ The first views took only the sparam bench's wide sweep, 25 points a decade from
 ## CI time with the hot corner and power-down
 
 A clean-clone `.ci/run` of f45c13f passed in 33 min 9 s, with 10825 s of user and 118 s of system time (182 CPU-minutes, `/usr/bin/time`). The sickle run's spec check took 1071 s and its faults check 831 s; before the supply bench's shorter ramp and timeline the faults check took 1132 s (design notes, Supply bench time in the faults check). The faults check runs each fault's named row alone, one corner at a time, so slow_gate_resistor's five supply runs (about 2.6 minutes each) and model_tia_pole's five model runs set its length. The run is 3 minutes over the 30-minute aim and 18 CPU-minutes under the 200 that a 2-core machine allows in 120 minutes. That run had the first attempt's supply bench; the final form runs 6 us more of the long transient at each supply run.
+
+## gp above the supply on every wake
+
+The first power-down pulled the MN1 servo's output to vss, so in standby `g` sat at vss and `gp` at vdd, and CC1 held 1.2 V where it operates with -0.15 to 0.06 V across it (`g` 0.606 V and `gp` 0.551 V at typ, 0.577 and 0.730 V at fast, from the supply bench's long run). When `en` rose, `g` climbed to its bias level faster than `gp` could fall, and CC1 carried `gp` above the supply. A deck of the extracted core with the supply bench's `en` sequence at fast (not a bench) gave `gp` 1.695 V and 1.684 V from MP1's gate to its drain, past the 1.6 V that the sg13_lv model card allows. No bench looked at device voltages, so the supply and tran benches now judge every transistor's six terminal pairs at every accepted time point (sickle/soa.py).
+
+The MN1 gate now goes to vdd in standby, beside `gp`, so CC1 keeps about its operating voltage and both gates move down together on a wake. Its pull-up (xoffg) is a weak PMOS, 1 um wide and 2 um long, because on a sleep `gp` must reach vdd first. A strong pull-up lifted `g` while `gp` was still at its bias level, and CC1 then pushed `gp` over the supply on the way down. The MN1 servo now slews `g` down from vdd on its 10 uA tail, so a wake is slower: 3.41 us at cold against 2.84 us before, inside the 5 us row (`signoff sim signoff/sickle.toml supply --corner cold`, extracted core).
+
+## out pushed up on a sleep
+
+With the MN1 gate at vdd in standby, a sleep turns MP1 off within nanoseconds while MN1 still conducts, so `x` collapses and MP2, not yet off, drives `y` towards the supply (1.28 V at fast). CC3 couples that swing onto `gf`, and with the MN3 pull-down (xofff) on `gfr`, behind the 20 kohm gate resistor, `gf` went to -0.34 V. MN3's gate-drain voltage reached -1.66 V, and `out` rose to 0.82 V on the release (same deck at fast). xofff now pulls `gf` itself, 2 um wide, so MN3 turns off within nanoseconds and `gf` stays at vss while `y` swings.
+
+The first power-down also turned MN4 off before MN3, since `vbs` had only MN4's gate capacitance behind its 20 kohm, and the follower then lifted `out` with only the 2 kohm load: from 0.531 to 0.797 V at typ (design review, D9). The 5.0 pF bypass on `vbs` gives MN4 a time constant near 100 ns, so it now turns off after MN3. The supply bench prints the highest V(out) over start-up, sleep, wake and a 50 ns low pulse on `en` (the out_peak row).
+
+## Gain 1.2 dB higher with the vbs bypass
+
+Before the bypass, MN4's gate-drain capacitance coupled `out` onto its undecoupled gate, and MN4's transconductance then loaded `out` like a resistor. With `vbs` held at AC ground MN4 is a plain current sink, and the gain at typ rose from 14.42 to 15.64 dB (`signoff sim signoff/sickle.toml sparam --corner typ`, extracted core). IIP3 falls by about the same amount, and every gain-dependent figure in the README and the datasheet was taken again from the sign-off run.
+
+## A register flip-flop near the voltage limit at fast
+
+The device-voltage check, run on the whole deck, found the least margin at fast inside the trim register rather than the amplifier. While the code is loaded, D of the kit's sg13g2_dfrbpq_1 changes with its clock low; the node between XN5 and XN6 is then left floating and is coupled down to -0.24 V, so XN5 sees 1.558 V from drain to source at 1.32 V (41.7 mV of margin, `signoff sim signoff/sickle.toml supply --corner fast`). The tran bench gives 46.0 mV in the same cell. The amplifier's own devices keep 221.0 mV at fast. The per-cell split of the same run (the check's functions called on each register cell of the two supply runs at fast) puts every flip-flop of the register between 41.7 and 58.0 mV: the update stage (x7 to x9) when its D changes with sload low, the shift stage (x4 to x6) on the falling edge of sclk, when clkpos turns XN5 off while the master takes the new bit. Both are ordinary operation of the cell, so the margin belongs to the kit's flip-flop at ff, 1.32 V and -20 C rather than to the way the register drives it.
+
+Three attempts, each a changed copy of ip/lna_trim_reg.sp run through `signoff sim signoff/sickle.toml supply --corner fast --samples 0` (amplifier unchanged):
+
+| Attempt | Register | Least margin at fast | Worst device |
+|---|---|---|---|
+| 1 | update stage clocked by the inverse of sload (an sg13g2_inv_1), so its D changes only while its clock is high | 45.4 mV | x5.xn5, shift stage, falling edge of sclk |
+| 2 | every flip-flop sg13g2_dfrbp_1 in place of sg13g2_dfrbpq_1 | 42.7 mV | x6.xn5, shift stage, falling edge of sclk |
+| 3 | update stage as sg13g2_dlhrq_1 latches, transparent while sload is high | 21.6 mV | x9.xp4, the latch's input stack |
+
+A scratch deck of single cells (sg13g2_dfrbpq_1, dfrbpq_2, dfrbp_1, sdfrbpq_1, dlhq_1, dllrq_1 and dlhrq_1) at the fast corner, clock and D through 1 kohm with 1 ns edges, gave 44.1 to 65.8 mV, each in a stacked node of the cell's own clocked inverter; that deck was not kept. Every sequential cell of the kit has such a stack, so no choice among them clears 50 mV in a shift register, and the first attempt, the best, also changes the load edge of the serial port. None was kept: the register is unchanged, and soa_margin and soa_margin_tran stay on signoff/pending at fast with their figures. The amplifier's devices are not part of the miss.
+
+## out above the window during start-up at a crossing
+
+`make crossings` with the repairs above put the highest V(out) at 0.733 V at ff, 1.32 V, -20 C with wcs passives (fast_slowpass), 0.48 us into start-up, against the out_peak row's 0.70 V. While stage 1 settles, `y` swings to 1.1 V and `gf` follows it through CC3. The clamp should then pull `gf` down, but its MN3 replica took its sink's gate from `d4` directly, whereas MN4 waits behind rbs and the 5 pF bypass, so the real follower was short of sink current and sat higher than its copy. Three attempts were run with the supply bench at that crossing (`signoff sim crossings/sickle.toml supply --corner fast_slowpass` on patched copies, extracted core):
+
+| Attempt | Change | out_peak at fast_slowpass (V) | out_peak at fast (V) | Taken |
+|---|---|---|---|---|
+| 0 | as above, xcbs 5.0 pF | 0.733 | 0.688 | |
+| 1 | xcbs 1.35 pF | 0.697 | | no: 3 mV inside the row |
+| 2 | xcbs 0.5 pF | 0.698 | 0.677 | no: no better than attempt 1 |
+| 3 | xcbs 5.0 pF, the replica's sink gate on `vbs` | 0.678 | 0.667 | yes |
+
+Attempt 3 makes the clamp see the same sink state as the follower, keeps the noise bypass and the sleep order, and adds only one gate to `vbs`. It also lowered the standby current. On a sleep the replica's sink now stays on with `vbs` for about 100 ns after the replica itself has turned off, so `fr` ends at vss. Before, `fr` was left floating near 0.3 V, and the supply current with `en` low was still falling at the end of the standby window (0.64 uA at 25.9 us at typ, from 0.92 uA at 23 us). Now it is flat at 0.11 uA from 23 us on (supply bench at typ, long run, before and after).
+
+## Blockers push the MP2 servo out of regulation
+
+A 0 dBm tone at 900 MHz moved the MP2 replica's drain 82 mV off at fast (design review, D10). The tone at `x` reaches `gt` through CC2 and the 10 kohm gate resistor carries part of it to `gtr`, where the diode-connected MP2 finger rectifies it, and the same happens at `gfr` through CC3. 0.2 pF on `gtr` and 0.5 pF on `gfr` were added, small against each servo's own compensation, so the servo and clamp margins did not move (63.4 degrees at worst, at fast). `make blockers` (doc/blockers.md, extracted core) then gives every servo within 10 mV up to -30 dBm at 900 MHz and -20 dBm at 2.44 GHz at both fast and cold. From -10 dBm up the MP2 servo still leaves regulation during the burst, by up to 226 mV at 900 MHz (0 dBm, fast, by the bench's one-period mean), and every node is back within 1 mV 2.0 us or less after the burst. Those largest errors fall within the 10 ns edges of the burst, while the rectified level steps: read from the same waveforms, the one-period mean of `xp2` over 250 to 310 ns of a 0 dBm burst lies within 2 mV at fast and about -17 mV at cold. The review's 82 mV came from a deck of its own with an abrupt burst, so the two figures do not compare directly. No row judges this. A larger bypass on `gtr` would slow the MP2 servo, and none was tried.
