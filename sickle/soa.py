@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sickle.headroom import MOS_MODELS, PASSIVE_MODELS
+from sickle.netlist import NetlistError, Netlist, Transistor, expand, logical_lines
 
 # The six limits as the PSP model card names them, each checked on the absolute value
 PAIRS = (
@@ -28,45 +28,8 @@ CARD_MODELS = {
 CARD_FILE = Path("ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib")
 STDCELL_FILE = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
-IGNORED_DIRECTIVES = {
-    ".ac", ".csparam", ".dc", ".func", ".ic", ".meas", ".measure", ".model", ".noise", ".nodeset",
-    ".op", ".option", ".options", ".param", ".plot", ".print", ".probe", ".save", ".sp", ".temp",
-    ".title", ".tran", ".width",
-}
-TOKEN = re.compile(r"(?:\{[^}]*\}|'[^']*'|\"[^\"]*\"|[^\s{'\"])+")
-
-
-class SoaError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Transistor:
-    path: str
-    model: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-
-    def node(self, terminal):
-        return getattr(self, terminal)
-
-
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    nodes: tuple
-    model: str
-    where: str
-
-
-@dataclass
-class Subcircuit:
-    name: str
-    ports: tuple
-    where: str
-    body: list
+# Errors of reading a deck and of judging its devices alike
+SoaError = NetlistError
 
 
 @dataclass(frozen=True)
@@ -101,135 +64,6 @@ def kit_file(relative):
 
 # Netlist reading
 
-def logical_lines(path, title=False, text=None):
-    """(where, line) for each line of one file, or of text given in its place, continuations joined.
-
-    The first line of a deck is its title whatever it holds, so title=True drops it.
-    """
-    text = Path(path).read_text() if text is None else text
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        if title and number == 1:
-            continue
-        line = re.split(r";|\s\$", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise SoaError(f"{path}:{number}: a continuation line with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((f"{path}:{number}", line))
-    return lines
-
-
-def tokens(where, line):
-    """Words of a line, with 'name = value' joined and braces or quotes kept whole."""
-    line = re.sub(r"\s*=\s*", "=", line)
-    words = TOKEN.findall(line)
-    if "".join(words) != re.sub(r"\s", "", line):
-        raise SoaError(f"{where}: unbalanced brace or quote in {line!r}")
-    return [word.lower() for word in words]
-
-
-def positional(where, line):
-    """Name and positional words of an element line, which must all come before its parameters."""
-    words = tokens(where, line)
-    for index, word in enumerate(words):
-        if "=" in word:
-            stray = [item for item in words[index:] if "=" not in item]
-            if stray:
-                raise SoaError(f"{where}: {stray[0]!r} follows the parameters of {words[0]}: {line!r}")
-            return words[0], words[1:index]
-    return words[0], words[1:]
-
-
-def instance(where, line):
-    name, words = positional(where, line)
-    if len(words) < 2:
-        raise SoaError(f"{where}: {name} needs nets and a subcircuit: {line!r}")
-
-    # ngspice takes gnd as another name for ground
-    nodes = tuple("0" if node == "gnd" else node for node in words[:-1])
-    return Instance(name, nodes, words[-1], where)
-
-
-class Netlist:
-    """Subcircuits, top-level instances and global nets of a deck and the files it includes."""
-
-    def __init__(self, library=()):
-        self.subcircuits = {}
-        self.top = []
-        self.globals = {"0"}
-        self.library = list(library)
-        self.open_files = []
-
-    def read(self, path, models=(), title=False, text=None):
-        path = Path(path)
-        if text is None and not path.is_file():
-            raise SoaError(f"{path}: no such netlist file")
-        if path.resolve() in self.open_files:
-            raise SoaError(f"{path}: includes itself")
-        self.open_files.append(path.resolve())
-        skipped = {Path(model).resolve() for model in models}
-        current = None
-        in_control = False
-        for where, line in logical_lines(path, title, text):
-            head = line.split()[0].lower()
-
-            # Skip the control block
-            if in_control:
-                in_control = head != ".endc"
-                continue
-            if head == ".control":
-                in_control = True
-                continue
-            if head == ".end":
-                break
-
-            if head == ".subckt":
-                if current is not None:
-                    raise SoaError(f"{where}: .subckt opens inside {current.name}")
-                words = [word for word in tokens(where, line)[1:] if "=" not in word and word != "params:"]
-                if not words:
-                    raise SoaError(f"{where}: a .subckt line without a name")
-                if words[0] in self.subcircuits:
-                    raise SoaError(f"{where}: {words[0]} is defined twice (first at {self.subcircuits[words[0]].where})")
-                current = Subcircuit(words[0], tuple(words[1:]), where, [])
-                self.subcircuits[current.name] = current
-            elif head == ".ends":
-                if current is None:
-                    raise SoaError(f"{where}: .ends outside a subcircuit")
-                current = None
-            elif head == ".include":
-                if current is not None:
-                    raise SoaError(f"{where}: .include inside {current.name}")
-                target = Path(line.split(None, 1)[1].strip().strip("'\""))
-                if not target.is_absolute():
-                    target = path.parent / target
-                if target.resolve() not in skipped:
-                    self.read(target, models)
-            elif head == ".global":
-                self.globals.update("0" if word == "gnd" else word for word in tokens(where, line)[1:])
-            elif head == ".lib":
-                # Kit model libraries hold the device cards, and sg13_lv devices are judged as leaves
-                continue
-            elif head.startswith("."):
-                if head not in IGNORED_DIRECTIVES:
-                    raise SoaError(f"{where}: unknown directive {head}")
-            elif head[0] == "x":
-                item = instance(where, line)
-                (current.body if current is not None else self.top).append(item)
-            elif head[0] == "m":
-                raise SoaError(f"{where}: {head} is a bare MOSFET, so its limits are unknown: {line!r}")
-            elif not head[0].isalpha():
-                raise SoaError(f"{where}: can't parse {line!r}")
-        if current is not None:
-            raise SoaError(f"{path}: subcircuit {current.name} has no .ends")
-        self.open_files.pop()
-        return self
-
-
 def read_deck(path, models=(), library=(), text=None):
     """The netlist of a deck, leaving out the model files; library files define what the deck doesn't.
 
@@ -241,51 +75,19 @@ def read_deck(path, models=(), library=(), text=None):
 def transistors(deck):
     """Every sg13_lv device of the deck with its four nets as ngspice names them after flattening."""
     library = None
-    found = []
 
-    def definition(item):
+    def definition(model):
         nonlocal library
-        if item.model in deck.subcircuits:
-            return deck.subcircuits[item.model]
+        if model in deck.subcircuits:
+            return deck.subcircuits[model]
         if library is None:
             library = {}
             for file in deck.library:
                 library.update(Netlist().read(file).subcircuits)
-        return library.get(item.model)
+        return library.get(model)
 
-    def expand(body, prefix, mapping, stack):
-        for item in body:
-            path = prefix + item.name
-            nets = tuple(
-                node if node in deck.globals else mapping.get(node, prefix + node)
-                for node in item.nodes
-            )
-            if item.model in MOS_MODELS:
-                if len(nets) != 4:
-                    raise SoaError(f"{item.where}: {path} needs four nets (d g s b), not {len(nets)}")
-                found.append(Transistor(path, item.model, *nets))
-                continue
-            subcircuit = definition(item)
-            if subcircuit is None:
-                if item.model in PASSIVE_MODELS:
-                    continue
-                if item.model.startswith("sg13_"):
-                    raise SoaError(f"{item.where}: {path} is a {item.model}, and only sg13_lv limits are known")
-                searched = ", ".join(str(file) for file in deck.library) or "no library"
-                raise SoaError(
-                    f"{item.where}: {path} instantiates {item.model}, which is not defined "
-                    f"in the deck or in {searched}"
-                )
-            if subcircuit.name in stack:
-                raise SoaError(f"{item.where}: {subcircuit.name} instantiates itself")
-            if len(nets) != len(subcircuit.ports):
-                raise SoaError(
-                    f"{item.where}: {path} gives {len(nets)} nets for the {len(subcircuit.ports)} "
-                    f"ports of {subcircuit.name}"
-                )
-            expand(subcircuit.body, path + ".", dict(zip(subcircuit.ports, nets)), stack | {subcircuit.name})
-
-    expand(deck.top, "", {}, frozenset())
+    searched = ", ".join(str(file) for file in deck.library) or "no library"
+    found = expand(deck.top, "", {}, deck.globals, definition, f"in the deck or in {searched}")
     if not found:
         raise SoaError("the deck holds no sg13_lv transistor")
     return found
@@ -414,7 +216,13 @@ def check_runs(runs, models=(), library=None, limits=None):
     blocks = {}
     for label, deck, raw in runs:
         devices = transistors(read_deck(deck, models, library))
-        found = least_margin(devices, [(label, raw)], limits)
+
+        # Judge each top-level instance apart; the run's worst is the least of them
+        inside = {}
+        for block in sorted({device.path.split(".")[0] for device in devices}):
+            members = [device for device in devices if device.path.split(".")[0] == block]
+            inside[block] = least_margin(members, [(label, raw)], limits)
+        found = min(inside.values(), key=lambda item: item.margin)
         print(
             f"soa {label}: {len(devices)} transistors over {len(raw.scale)} points, "
             f"least margin {found.margin_mv:.1f} mV",
@@ -422,13 +230,9 @@ def check_runs(runs, models=(), library=None, limits=None):
         )
         if worst is None or found.margin < worst.margin:
             worst = found
-
-        # Split by top-level instance
-        for block in sorted({device.path.split(".")[0] for device in devices}):
-            members = [device for device in devices if device.path.split(".")[0] == block]
-            inside = least_margin(members, [(label, raw)], limits)
-            if block not in blocks or inside.margin < blocks[block].margin:
-                blocks[block] = inside
+        for block, item in inside.items():
+            if block not in blocks or item.margin < blocks[block].margin:
+                blocks[block] = item
 
     for block, inside in blocks.items():
         print(f"soa worst in {block}: {inside.margin_mv:.1f} mV, {inside.describe()}", flush=True)

@@ -197,7 +197,7 @@ The CPU column gives user and system time of single runs at typical from `/usr/b
 
 Every bench checks its operating point after `.op` with the source attached and stops on a wrong one: V(g) must lie within 20 mV of the MN1 replica's gate, I(MN1) and I(MP1) within 5% of 4 mA, V(x) within 0.50 to 0.75 V, V(y) within 150 mV of V(x), and V(out) within 0.35 to 0.70 V. The limits are written once, in `sickle/bench.py`; the command benches apply them themselves, and the plain decks print `op_*` figures that `benches/op_check.py` judges after each run.
 
-The measurements (S-parameters, voltage gain from half the source EMF, Rollett K and |delta|, NF referred to a 290 K source at any die temperature, two-tone IIP3 and the trim pick) are in `sickle/rf.py`, and `sickle/raw.py` reads ngspice raw files through spicelib. Both raise an error on a missing or garbled input and never return a made-up number. The tests in `tests/` check them against a resistive attenuator at 27 C and at 85 C, a polynomial of known IP3, S11 minima in both orders, and missing and garbled raw files. Further tests check the model fit (`sickle/model_fit.py`) on networks of known values, the logic bench's checks (`sickle/trim_logic.py`), the flow report reader (`sickle/flow_report.py`) on report excerpts in `tests/cases/flow/`, the serial load waveforms, the settle-time reader, the device-voltage check (`sickle/soa.py`: the worst device and pair in either order, margins worked by hand, the kit's standard cells, the kit's model card, and a missing node, garbled netlist, undefined subcircuit, empty raw file or card without a limit, each of which must fail), the runner of outside tools (`sickle/external.py`), the plots, and that the committed gate-level register equals a fresh synthesis. No pytest case is a listed miss at present; the planted fault servo_comp_cap is one (see Planted faults).
+The measurements (S-parameters, voltage gain from half the source EMF, Rollett K and |delta|, NF referred to a 290 K source at any die temperature, two-tone IIP3 and the trim pick) are in `sickle/rf.py`, and `sickle/raw.py` reads ngspice raw files through spicelib. Both raise an error on a missing or garbled input and never return a made-up number. The tests in `tests/` check them against a resistive attenuator at 27 C and at 85 C, a polynomial of known IP3, S11 minima in both orders, and missing and garbled raw files. Further tests check the model fit (`sickle/model_fit.py`) on networks of known values, the logic bench's checks (`sickle/trim_logic.py`), the flow report reader (`sickle/flow_report.py`) on report excerpts in `tests/cases/flow/`, the serial load waveforms, the settle-time reader, the device-voltage check (`sickle/soa.py`, which flattens the deck through `sickle/netlist.py`, the netlist reader that the headroom bench's `sickle/headroom.py` uses too: the worst device and pair in either order, margins worked by hand, the kit's standard cells, the kit's model card, and a missing node, garbled netlist, undefined subcircuit, empty raw file or card without a limit, each of which must fail), the runner of outside tools (`sickle/external.py`), the plots, and that the committed gate-level register equals a fresh synthesis. No pytest case is a listed miss at present; the planted fault servo_comp_cap is one (see Planted faults).
 
 ## Documents
 
