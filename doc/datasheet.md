@@ -321,7 +321,7 @@ Section 2.4.1.3 already warns that Cgd can reach 1/5 to 1/7 of Cgs in smaller pr
 | Item | Reason |
 |---|---|
 | Planted fault servo_comp_cap is not caught | The MP1 servo's compensation capacitor typed at w=7.5u in place of 75u (6.2 pF in all in place of 13.8 pF) leaves that loop at 46.9 degrees at fast and 57.4 degrees at typical, above the 45 degrees of the servo row, so no row sees it. The 10 kohm in the servo's PMOS source sets much of the loop's damping. It stays a listed miss in `signoff/pending`. |
-| Device-voltage margin at fast | 41.7 mV in the supply testbench and 46.0 mV in the tran testbench against the project's 50 mV, inside the kit's flip-flop sg13g2_dfrbpq_1 of the trim register while the code is loaded; every device stays inside the kit's 1.6 V, and the amplifier's own devices keep 221.0 mV. Three changed registers (the update stage on the inverse of sload, every flip-flop sg13g2_dfrbp_1, the update stage as latches) gave 45.4, 42.7 and 21.6 mV at fast, since each of the kit's sequential cells couples a stacked node past a rail on its own clock and data edges; none was kept. Both rows are on `signoff/pending`. |
+| Device-voltage margin at fast | 41.7 mV in the supply testbench and 46.0 mV in the tran testbench against the project's 50 mV, inside the kit's flip-flop sg13g2_dfrbpq_1 of the trim register while the code is loaded; every device stays inside the kit's 1.6 V, and the amplifier's own devices keep 221.0 mV. Three changed registers (the update stage on the inverse of sload, every flip-flop sg13g2_dfrbp_1, the update stage as latches) gave 45.4, 42.7 and 21.6 mV at fast (`signoff sim signoff/sickle.toml supply --corner fast` on changed copies, extracted core), since each of the kit's sequential cells couples a stacked node past a rail on its own clock and data edges; none was kept. Both rows are on `signoff/pending`. |
 | Supply power at fast | 13.95 mW at fast, 1.32 V; the specification states the 13 mW at typical, where it is 12.48 mW. |
 | Density rules of the register's DRC | The flow's DRC runs the platform's deck without its density rules: on the register's own small die they are die-level fill results that the chip around it decides. |
 | rst_n low pulse width | The flow's constraints time no low pulse on rst_n; the 10 ns in the serial timing table is a recommendation. |

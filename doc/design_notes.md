@@ -311,7 +311,7 @@ Before the bypass, MN4's gate-drain capacitance coupled `out` onto its undecoupl
 
 The device-voltage check, run on the whole deck, found the least margin at fast inside the trim register rather than the amplifier. While the code is loaded, D of the kit's sg13g2_dfrbpq_1 changes with its clock low; the node between XN5 and XN6 is then left floating and is coupled down to -0.24 V, so XN5 sees 1.558 V from drain to source at 1.32 V (41.7 mV of margin, `signoff sim signoff/sickle.toml supply --corner fast`). The tran bench gives 46.0 mV in the same cell. The amplifier's own devices keep 221.0 mV at fast. The per-cell split of the same run (the check's functions called on each register cell of the two supply runs at fast) puts every flip-flop of the register between 41.7 and 58.0 mV: the update stage (x7 to x9) when its D changes with sload low, the shift stage (x4 to x6) on the falling edge of sclk, when clkpos turns XN5 off while the master takes the new bit. Both are ordinary operation of the cell, so the margin belongs to the kit's flip-flop at ff, 1.32 V and -20 C rather than to the way the register drives it.
 
-Three attempts, each a changed copy of ip/lna_trim_reg.sp run through `signoff sim signoff/sickle.toml supply --corner fast --samples 0` (amplifier unchanged):
+Three attempts, each a changed copy of ip/lna_trim_reg.sp run through `signoff sim signoff/sickle.toml supply --corner fast --samples 0` on the extracted core (amplifier unchanged; the register is simulated from its gate-level netlist on the kit's cells at transistor level):
 
 | Attempt | Register | Least margin at fast | Worst device |
 |---|---|---|---|
