@@ -4,11 +4,11 @@ VENV := .venv/ready
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 PYTHON := $(CURDIR)/.venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MAIN_BENCHES := sparam noise tran ip3 supply headroom loop servo model logic flow
+MAIN_BENCHES := sparam noise tran ip3 supply headroom loop servo model logic flow lo mixer mixer_gain mixer_tran front
 
-.PHONY: all typ sizing tables plots views layout model model-curves logic flow trim-netlist rules crossings blockers test pytest signoff pending clean
+.PHONY: all typ sizing tables plots views layout model model-curves logic flow trim-netlist rules crossings blockers mixer-check mixer-summary test pytest signoff pending clean
 
-# Main job: the whole amplifier at the typical corner
+# Main job: the whole front end at the typical corner
 all: typ
 
 typ: $(VENV) layout model
@@ -74,7 +74,11 @@ crossings: $(VENV)
 blockers: $(VENV)
 	$(PYTHON) scripts/blockers.py
 
-test: pytest rules signoff pending
+# Mixer transient at three mismatch samples beside the model, recorded in doc/mixer_check.md
+mixer-check: $(VENV) model
+	$(PYTHON) scripts/mixer_summary.py --check build/mixer-check --doc doc/mixer_check.md
+
+test: pytest rules signoff mixer-summary pending
 
 pytest: $(VENV)
 	$(PYTHON) -m pytest -v tests
@@ -97,6 +101,10 @@ signoff: $(VENV) layout model
 	  echo "== exit status $$rc"; \
 	  [ "$$rc" = 0 ] || status=1; \
 	done; exit $$status
+
+# Equation 3.50 over the mixer's samples and its noise estimate, from the sign-off run
+mixer-summary: $(VENV)
+	$(PYTHON) scripts/mixer_summary.py build/signoff/sickle
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. A second review of the plan and the specification followed, again by reading alone. Each finding below names the failing case, how serious it is, what the design does about it, and the test or run that now covers it. The review of the first cut (C1 to C7) was read from its netlists, benches and logs. The review of the signed-off amplifier (D1 to D6), the review of the plan for power-down and the mixer (M1 to M9) and the review of the amplifier with power-down (D7 to D11) came next; M4 and M9 concern the amplifier and stand here, and M1 to M3 and M5 to M8 belong to the mixer, which is not built yet. The figures in rows R1 to C7 come from the runs of the design at that time; the current figures are in the README and the datasheet. Runs are ``signoff run signoff/sickle.toml``, which simulates the core from its extracted layout, unless a line says otherwise.
+The plan was reviewed before any circuit existed, by reading and hand calculation. A second review of the plan and the specification followed, again by reading alone. Each finding below names the failing case, how serious it is, what the design does about it, and the test or run that now covers it. The review of the first cut (C1 to C7) was read from its netlists, benches and logs. The review of the signed-off amplifier (D1 to D6), the review of the plan for power-down and the mixer (M1 to M9) and the review of the amplifier with power-down (D7 to D11) came next; M4 and M9 concern the amplifier, and M1 to M3 and M5 to M8 the mixer, whose first cut is built on schematic transistors behind the extracted amplifier. The figures in rows R1 to C7 come from the runs of the design at that time; the current figures are in the README and the datasheet. Runs are ``signoff run signoff/sickle.toml``, which simulates the core from its extracted layout, unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +163,41 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - minor
      - gain_mismatch runs its ten samples at hot too (locked).
      - gain_mismatch at typ, cold and hot. Ten samples at hot give 13.00 to 13.17 dB (14.40 to 14.57 at typ, 14.97 to 15.13 at cold); all 30 samples ran (same run).
+   * - M1
+     - The plan's CPU did not add up: a mixer transient with a 2.44 GHz LO costs about 0.55 s of CPU per ns, and the additions came to about 178 CPU-minutes on top of the amplifier's.
+     - serious
+     - The front bench runs 67.6 ns at a 20 MHz IF at every corner. The mixer transient fits 300 ns of the 2 MHz IF with a DC term after 50 ns (351 ns simulated; a whole 500 ns period gave 50.72 to 51.28 dB on seed 1 at typ depending on its start, 300 ns 50.94 dB with a spread of 0.52 dB), two samples at typical and the nominal circuit at every corner in CI, three samples in ``make mixer-check``. Every new bench states its CPU in signoff/sickle.toml.
+     - CI's time on a clean clone, in the README. Each new bench alone at typ: lo 6 s, mixer 11 s a sample, mixer_gain 89 s, mixer_tran 3.5 CPU-minutes a run, front 7.6 CPU-minutes a corner.
+   * - M2
+     - The time-averaged model left out the LO generator's skew, which dominates the switches' mismatch, and nothing picked the trim code for the transient.
+     - serious
+     - The mixer bench takes each switch's on-conductance by ``.op`` through the real generator, each pulse's centre and duty from a short transient of the generator on the real switches, and each IF node's admittance by ``.ac`` at every code, all in one run of the deck that sickle/mixer_deck.py writes, so that one seed is one set of devices. mixer_tran runs the same deck and seed at the model's code. No gate is biased at a DC level.
+     - The mixer bench at 30 samples (row irr) and mixer_tran (row irr_tran). The two runs print the same on-conductances (12.24 to 12.64 mS on seed 1). Transient against model at the model's code: 51.05 against 53.95 dB (seed 1), 51.66 against 49.34 dB (seed 2), 53.54 against 51.66 dB (seed 3), from ``make mixer-check`` (doc/mixer_check.md). The transient's trim step is about 1.2 times the model's, because the model counts the pulse from its threshold crossings (design notes, Mixer: the trim's lever in transient was up to three times the model's).
+   * - M3
+     - Pull-downs on the IF bank would leave an off unit mostly on at 2 MHz, cut the range, leave a gap near mid code and move the I/Q gain with code.
+     - serious
+     - The bank has no resistive pull-down. Each bit is 2^n units of 0.4 pF on each node, switched at the bottom plate by 2 um of NMOS a unit, with 2 pF of CL on each IF node. The same cell sits at mid code on the I pair. The generator's skew came out at 1.14 ps one sigma, above the plan's 0.74 ps, and the bank covers about plus and minus 1.4 ps (design notes, Mixer: I/Q skew beyond the trim's range).
+     - The row trim_step, 0.5 mrad or more a code in one direction, at every corner: 2.469, 5.269, 4.703, 1.771 and 2.681 mrad at typ, slow, cold, fast and hot (``signoff run signoff/sickle.toml`` on the working tree of the commit that added the mixer, schematic mixer).
+   * - M5
+     - The front-end gain budget did not add up: 13.85 dB in band, less 1 dB of loading, plus 3 dB of conversion.
+     - minor
+     - Rows conversion_gain (4 dB or more), front_function_typ (16 dB at typical), front_function (14 dB at every corner) and lna_gain_mixer (12 dB at every corner).
+     - The front bench at every corner: conversion gain 20.52, 17.98, 19.86, 20.78 and 19.03 dB, and the amplifier's gain into the running mixer 15.41, 15.03, 15.99, 15.43 and 14.04 dB at typ, slow, cold, fast and hot (``signoff run signoff/sickle.toml`` on the working tree of the commit that added the mixer, extracted amplifier core, schematic mixer). The mixer_gain bench: 5.07, 2.60, 3.74, 5.33 and 4.94 dB (same run). The conversion gain misses 4 dB at slow and cold, where the generator's pulse is short, and stays on signoff/pending. The amplifier gives more gain into the running mixer than into the specified 250 fF and 2 kohm (15.41 against 14.04 dB at typ), so it loses nothing to the mixer, but the two differ by more than the plan's 0.5 dB.
+   * - M6
+     - Mean less three sigma taken in dB is 7 dB more pessimistic than equation 3.50 and scatters by 2.6 dB over 30 samples.
+     - minor
+     - Every one of 30 samples must hold 40 dB (row irr), and ``make mixer-summary``, which ``make test`` runs after the sign-off, prints equation 3.50 on magnitudes over the samples before and after trim (scripts/mixer_summary.py).
+     - The mixer bench at 30 samples (same run): after trim 29 of 30 samples hold 40 dB, the least 34.98 dB (sample 28, whose I/Q timing error of -3.7 ps lies beyond the trim's range), mean 52.28 dB, and equation 3.50 gives 37.29 dB; before trim 31.63 dB. The row stays on signoff/pending (design notes, Mixer: I/Q skew beyond the trim's range).
+   * - M7
+     - With the rising-edge input on different transistors in different gates, a probe gave a systematic -5.6 ps I/Q error.
+     - minor
+     - Each phase is one subcircuit, mix_lo_phase, used four times: a NAND2 whose pulse-start clock drives the NMOS next to the output, then three inverters. Every clock net drives one start input and one end input.
+     - The lo bench at every corner (row lo_iq_error, 100 fs or less): 2.66, 3.06, 3.39, 1.62 and 2.89 fs at typ, slow, cold, fast and hot (same run). The planted fault lo_gate_inputs swaps the lo90 gate's inputs and is caught by the row's copy at typical, lo_iq_error_typ (345.5 fs).
+   * - M8
+     - At slow and cold the switch has about 0.14 V of overdrive and pinches once ``m`` swings about 0.1 V above vcm.
+     - minor
+     - vcm at 0.25 V (a fifth of vdd from an rhigh divider) in place of 0.3 V, for more overdrive; the row mixer_compression, the conversion gain within 1 dB from a small tone to 200 mV peak at ``m``.
+     - The mixer_gain bench at every corner: -0.22, -0.98, -0.94, -0.08 and -0.26 dB at typ, slow, cold, fast and hot (same run); slow keeps 0.02 dB to spare.
 
 Predicted against simulated input impedance
 -------------------------------------------

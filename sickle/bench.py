@@ -65,21 +65,34 @@ def fixture(code, source, register=()):
         "* mixer switch input",
         "cmix out 0 250f",
         "rmix out 0 2k",
+    ]
+    lines += pad_lines()
+    return "\n".join(lines + list(source)) + "\n"
+
+
+def pad_lines():
+    return [
         "* pad and ESD; the 1 Mohm stands for the ESD diodes' DC path, without which rfin floats behind a port's DC block",
         "cpad rfin 0 100f",
         "resd rfin 0 1meg",
     ]
-    return "\n".join(lines + list(source)) + "\n"
 
 
 def alter_code(code):
     return [f"alter v{bit} dc={level:g}" for bit, level in bit_levels(code).items()]
 
 
-def op_lines():
+def op_vectors(instance, out):
+    """The operating-point probes of an amplifier placed at another instance path, its output on the given net."""
+    vectors = {name: vector.replace("xdut.", f"{instance}.") for name, vector in OP_VECTORS.items()}
+    vectors["v_out"] = f"v({out})"
+    return vectors
+
+
+def op_lines(vectors=None):
     """Control lines that print the operating point under fixed names."""
     lines = ["op"]
-    for name, vector in OP_VECTORS.items():
+    for name, vector in (vectors or OP_VECTORS).items():
         lines.append(f"let op_{name} = {vector}")
         lines.append(f"print op_{name}")
     return lines

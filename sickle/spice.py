@@ -44,15 +44,17 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-def deck_head(title):
-    """Title, corner header, the cells and the levels above them."""
+def deck_head(title, tops=("lna_top",)):
+    """Title, corner header, the cells and the given levels above them."""
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
 
     # Take lna_core from the netlist where signoff gives it, extracted, and from ip/ otherwise
-    levels = ["lna_top"]
-    if not re.search(r"^\s*\.subckt\s+lna_core\b", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE):
+    levels = list(tops)
+    if "lna_top" in levels and not re.search(
+        r"^\s*\.subckt\s+lna_core\b", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE
+    ):
         levels.insert(0, "lna_core")
     for level in levels:
         lines.append(f".include {ROOT / 'ip' / (level + '.sp')}")

@@ -1,6 +1,6 @@
-# sickle-front 2.4 GHz LNA datasheet
+# sickle-front 2.4 GHz receive front end datasheet
 
-sickle-front is a low-noise amplifier for the 2.40 to 2.48 GHz band, built for the receiver of a wearable patch radio on IHP SG13G2 with sg13_lv devices at 1.2 V. It drives the switch input of a passive mixer directly. An NMOS and a PMOS in parallel form the transadmittance stage, each with its own source inductor, behind a series gate inductor. A shunt-feedback transresistance stage and a source follower come after it. A replica bias sets both input halves from a 100 uA reference, and a 3-bit capacitor bank on the gate node lets you trim the input match. The bank is set by a small trim register (lna_trim_reg) that you load over a three-wire serial port. The bias also clamps the output's DC level from above, and powers the amplifier down when `en` is low. For system simulation there is a Verilog-A model fitted at each corner and a Touchstone file for each corner and trim code.
+sickle-front is a receive front end for the 2.40 to 2.48 GHz band, built for a wearable patch radio on IHP SG13G2 with sg13_lv devices at 1.2 V: a low-noise amplifier that drives the switch input of a quadrature passive mixer directly. The mixer and its I/Q trim are described under Quadrature mixer below; the rest of this page is the amplifier's. An NMOS and a PMOS in parallel form the transadmittance stage, each with its own source inductor, behind a series gate inductor. A shunt-feedback transresistance stage and a source follower come after it. A replica bias sets both input halves from a 100 uA reference, and a 3-bit capacitor bank on the gate node lets you trim the input match. The bank is set by a small trim register (lna_trim_reg) that you load over a three-wire serial port. The bias also clamps the output's DC level from above, and powers the amplifier down when `en` is low. For system simulation there is a Verilog-A model fitted at each corner and a Touchstone file for each corner and trim code.
 
 ## Block diagram
 
@@ -192,6 +192,96 @@ The drawn core, lna_core, 265.3 by 154.1 um (`make layout`, which draws `build/l
 
 The model's compression curve and trim map are in Model below.
 
+## Quadrature mixer
+
+The front end (front_top) places a quadrature passive mixer behind the amplifier. Its LO generator (mix_lo) forms four 25% phases from the synthesizer's 50% quadrature clocks, one NAND2 and three inverters a phase, and drives the gates of four 13 um sg13_lv NMOS switches (mix_switch). The switches sample the amplifier's output, through an 8 pF DC block CM, onto 2 pF of CL and a trim bank at each of the four IF nodes. `m` and, through the on switch, the IF nodes sit at vcm, 0.25 V at 1.2 V from a divider in mix_bias, because the amplifier's `out` sits at 0.4 to 0.7 V and the switches need the gate drive. The differences if0 - if180 and if90 - if270 are the I and Q outputs. A 4-bit bank (mix_trim) on the Q pair turns the Q path's phase at the IF against the I path's, and the same cell sits at mid code on the I pair. The mixer is a first cut on schematic transistors: it is not drawn, and its figures come from the hand-written netlists.
+
+### Ports of front_top
+
+| Port | Direction | Description |
+|---|---|---|
+| rfin, iref, en, b2, b1, b0 | input | as on lna_top |
+| t3, t2, t1, t0 | input | the Q pair's trim code, t3 the MSB, vdd level. A higher code adds 0.4 pF a step to if90 and if270. Mid code is 8. The register does not carry these bits yet. |
+| loi_p, loi_n, loq_p, loq_n | input | 50% LO clocks at 2.44 GHz, vdd level: loi_n the inverse of loi_p, and loq_p a quarter period after loi_p |
+| ifi_p, ifi_n | output | I output (if0 and if180), DC at vcm |
+| ifq_p, ifq_n | output | Q output (if90 and if270), DC at vcm |
+| vdd, vss | supply | 1.2 V and ground, shared by the amplifier, the LO generator and the mixer bias |
+
+lo0 is on for the first quarter period after loi_p rises (loi_p and loq_n), lo90 for the next (loq_p and loi_p), then lo180 and lo270, so the Q path lags the I path by a quarter LO period. For a tone above the LO the Q output then leads the I output by 90 degrees at the IF. Load each IF pin with 100 fF or so and give it a DC path to vcm in the next stage (the testbenches use 1 Gohm), because the bank's bottom plates and an IF node behind an off switch have no DC path of their own.
+
+### LO requirements
+
+Each clock must come from a driver with real edges, as a divider's output would; the testbenches take each from an ideal 20 ps ramp through the kit's sg13g2_inv_2 and sg13g2_inv_8 at transistor level on a supply of their own, which gives a 10-90% edge of 38.3 ps at typical (28.0 to 55.2 ps over the corners) at the generator's inputs. The generator itself needs only the four clocks and vdd.
+
+| Parameter | typ | slow | cold | fast | hot | Limit |
+|---|---|---|---|---|---|---|
+| Dead time at the switch threshold (ps) | 5.62 | 33.57 | 26.12 | 3.26 | 12.02 | 0 or more |
+| I/Q timing error, no mismatch (fs) | 2.66 | 3.06 | 3.39 | 1.62 | 2.89 | 100 or less |
+| Slowest 10-90% edge at the switch gates (ps) | 25.9 | 41.0 | 36.5 | 18.7 | 27.4 | 30 or less |
+| Pulse width at the switch threshold (% of the period) | 23.6 | 16.8 | 18.6 | 24.2 | 22.1 | |
+| Switch threshold, V(vcm) plus the switch's VTH (V) | 0.720 | 0.717 | 0.754 | 0.711 | 0.615 | |
+| 10-90% clock edge at the generator's inputs (ps) | 38.3 | 55.2 | 51.9 | 28.0 | 40.8 | |
+| LO path power, generator and bias (mW) | 1.929 | 1.304 | 1.359 | 2.457 | 1.593 | 2 or less at typ |
+
+These figures are from the lo testbench in `signoff run signoff/sickle.toml` (`make signoff` in the working tree of the commit that added the mixer), with the generator driving the switch quad and no mismatch.
+
+The edge is the slowest 10-90% edge at the four switch gates, and the dead time the least time between one gate falling through the switch threshold (V(vcm) plus the switch's threshold voltage, from an `.op`) and the next one rising through it. The I/Q timing error is the Q pair's mean pulse centre less the I pair's, less a quarter period, with no mismatch. Under mismatch (30 samples at typical, `signoff sim signoff/sickle.toml lo --corner typ --samples 30`) the I/Q timing error spreads by 1.14 ps one sigma (-2.80 to +2.08 ps), about 0.79 ps of it from the divider model's own kit inverters and 0.95 ps from the generator, and the least dead time is 0.12 ps. The edges at slow and cold miss 30 ps and are on the pending list. The power is the generator's and the bias's, and does not count the divider model.
+
+### Trim
+
+The trim is a 4-bit binary bank of 0.4 pF cap_cmim units on each node of the Q pair, each bit's units switched at their bottom plate by 2 um of NMOS a unit. The Q nodes then span about 2.1 to 8.1 pF with CL, and the I nodes sit at about 5.3 pF. There is no pull-down on the bottom plates, so an off unit loads its node only through the off switch. A step turns the Q path's phase at the 2 MHz IF by 2.47 mrad at typical and 1.77 to 5.27 mrad over the corners (the least step between adjacent codes, every step in the same direction, from the time-averaged model in `signoff run signoff/sickle.toml`, mixer testbench). The transient turns it about 1.2 times as far, because the model counts each pulse between its threshold crossings. The whole range takes up about plus and minus 1.4 ps of I/Q timing error at typical.
+
+Pick the code for each part from a measurement of the image rejection at the IF: the testbenches let the time-averaged model pick it, the code with the highest rejection.
+
+### Results
+
+| Parameter | typ | slow | cold | fast | hot | Limit |
+|---|---|---|---|---|---|---|
+| Conversion gain, `rf` to differential I, 20 MHz IF (dB) | 5.07 | 2.60 | 3.74 | 5.33 | 4.94 | 4 or more |
+| Gain change from a small tone to 200 mV peak at `m` (dB) | -0.22 | -0.98 | -0.94 | -0.08 | -0.26 | -1 or more |
+| Front-end conversion gain, half the source EMF to differential I (dB) | 20.52 | 17.98 | 19.86 | 20.78 | 19.03 | 16 or more at typ, 14 or more |
+| The same to differential Q (dB) | 20.51 | 17.68 | 19.80 | 20.78 | 19.01 | |
+| Amplifier gain into the running mixer (dB) | 15.41 | 15.03 | 15.99 | 15.43 | 14.04 | 12 or more |
+| Switch on-resistance (ohm) | 80.7 | 126.5 | 124.4 | 59.1 | 95.4 | 100 or less at typ |
+| Least trim step at the 2 MHz IF, model (mrad) | 2.47 | 5.27 | 4.70 | 1.77 | 2.68 | 0.5 or more |
+| Conversion gain at the 2 MHz IF, model, `rf` to differential I (dB) | 5.65 | 5.71 | 5.67 | 5.75 | 5.63 | |
+| IF pole's loss at 2 MHz, model (dB) | 0.005 | 0.023 | 0.018 | 0.003 | 0.007 | |
+| Image rejection with no mismatch, mid code, model (dB) | 97.1 | 92.9 | 92.3 | 102.5 | 102.5 | |
+| Image rejection with no mismatch, mid code, transient (dB) | 78.75 | 67.80 | 77.65 | 79.25 | 78.72 | |
+
+The figures are from `signoff run signoff/sickle.toml` (`make signoff` in the working tree of the commit that added the mixer) (mixer_gain, front and mixer testbenches, the front testbench with the amplifier's extracted core), except the transient's image rejection at slow, cold, fast and hot, which comes from `make mixer-check` (doc/mixer_check.md); the typical one is in both.
+
+The conversion gain is taken from the mixer's input voltage at `rf` to the differential I output at a 20 MHz IF, with the mixer driven from a 36 ohm source (the amplifier's output impedance, 35.8 - j1.05 ohm at 2.44 GHz by the sparam testbench at typ on the extracted core); the ideal 25% sampler gives 5.1 dB. It misses 4 dB at slow and cold, where the generator's pulse is 17 to 19% of the period at the switch threshold and the IF nodes charge through about 1 kohm. Compression is the change of that gain from a 10 mV source to 200 mV peak at `m`. The front-end gain is from half the source EMF to the differential I output, with a -40 dBm tone at 2.46 GHz and the LO at 2.44 GHz, the amplifier's extracted core and its trim register at transistor level, the Q trim at mid code. The amplifier's gain into the running mixer is from half the source EMF to `out` at the RF tone in the same run. It is higher than the amplifier's gain into the specified 250 fF and 2 kohm (15.41 against 14.04 dB at typ in the tran testbench), since the mixer presents about 640 ohm with little capacitance; the two differ by more than the 0.5 dB that the plan expected.
+
+### Image rejection over mismatch
+
+The image rejection is |Hi + Hq| / |Hi - Hq| with the Q path turned by 90 degrees (*Some Design Aspects on RF CMOS LNAs and Mixers*, Stenman, section 3.4.3, equation 3.44), from the time-averaged model of each mismatch sample at the 2 MHz IF: each switch's on-conductance by `.op`, each LO pulse's centre and duty from a short transient of the generator on the real switches, and each IF node's admittance at every code by `.ac`, all from one netlist and seed (section 3.3, equation 3.36). The worst case over the samples is equation 3.50 on magnitudes.
+
+| State | Mean | Least | One sigma | Equation 3.50 | Samples at 40 dB or more |
+|---|---|---|---|---|---|
+| Before trim, mid code | 43.76 dB | 31.06 dB | 6.78 dB | 31.63 dB | |
+| After trim, the model's code | 52.28 dB | 34.98 dB | 7.21 dB | 37.29 dB | 29 of 30 |
+
+These come from the mixer testbench at 30 fixed-seed samples at typical in `signoff run signoff/sickle.toml` (`make signoff` in the working tree of the commit that added the mixer), summarised by `make mixer-summary`, which `make test` runs after the sign-off. Mean, least and one sigma are taken on the samples' rejection in dB; equation 3.50 on the magnitudes.
+
+The transient of the mixer with its generator, at the model's code for the same devices, gives 51.05, 51.66 and 53.54 dB at seeds 1, 2 and 3, against 53.95, 49.34 and 51.66 dB from the model for the same devices. The transient turns the Q path about 1.2 times as far a step as the model, and the charge that `m` carries from one phase into the next is not in the model, so the two differ by up to 2.9 dB. Seeds 1 and 2 run in CI (row irr_tran, 35 dB or more); the switches' on-conductances that the model's run and the transient print agree to every digit, so both runs hold the same devices (doc/mixer_check.md, `make mixer-check`).
+
+One sample of 30 misses 40 dB: its I/Q timing error, -3.7 ps, lies beyond the trim's range. The row is on the pending list.
+
+### Noise
+
+ngspice has no periodic noise analysis, so the mixer's noise is an estimate: `.noise` on the time-averaged model (each switch as (1/g)/d, the source resistance and the IF admittances) at the 2 MHz IF, referred to the mixer's input, then to the front end's input by the amplifier's gain into the running mixer. It counts the switches and the source resistance only, not the amplifier's noise folded from the LO's harmonics.
+
+| Corner | Mixer input noise | Amplifier gain into the mixer | At the front end's input |
+|---|---|---|---|
+| typ | 1.754 nV/rtHz | 15.41 dB | 0.298 nV/rtHz |
+| slow | 2.819 nV/rtHz | 15.03 dB | 0.500 nV/rtHz |
+| cold | 2.245 nV/rtHz | 15.99 dB | 0.356 nV/rtHz |
+| fast | 1.347 nV/rtHz | 15.43 dB | 0.228 nV/rtHz |
+| hot | 2.161 nV/rtHz | 14.04 dB | 0.429 nV/rtHz |
+
+The input figure is referred to half the source EMF, as the gain is. Against the 50 ohm source's own 0.455 nV/rtHz at that point (290 K), the estimate at typical adds a noise factor of about 0.43 to the amplifier's 1.86 (NF 2.69 dB), which would put the front end near 3.6 dB; that sum is worked from the figures above and was not simulated. The figures are from `signoff run signoff/sickle.toml` (`make signoff` in the working tree of the commit that added the mixer), mixer and front testbenches, through `make mixer-summary`.
+
 ## Touchstone views
 
 `make views` writes S-parameter files of the amplifier for system simulation, one for each corner and trim code, into `build/views/lna_CORNER_codeN.s2p` (40 files; they are not committed). It runs the sparam testbench on the extracted core (`signoff sim signoff/sickle.toml sparam --corner typ,slow,cold,fast,hot --samples 0`) and converts its two sweeps of each code, 0.1 to 10 GHz at 25 points a decade and 2.0 to 3.6 GHz in 10 MHz steps (212 points in all, 9 in the band), to Touchstone 1.0 in real and imaginary parts with a 50 ohm reference. Each file's comment lines give the corner, process, supply, temperature, passives and code, and say that the core was extracted; the script refuses a schematic run.
@@ -327,4 +417,7 @@ Section 2.4.1.3 already warns that Cgd can reach 1/5 to 1/7 of Cgs in smaller pr
 | rst_n low pulse width | The flow's constraints time no low pulse on rst_n; the 10 ns in the serial timing table is a recommendation. |
 | Model P1dB, model band S11, input match with `en` low | The model's P1dB lies beyond the -15 dBm to which its third-order term is fitted, and no transistor P1dB was simulated. The model testbench computes no in-band S11 of the model. The input match with `en` low was not simulated. |
 | Touchstone noise data | The views carry no noise parameters; ngspice gives NF from one source impedance only. |
-| The mixer | The quadrature passive mixer that the amplifier drives is not built yet. |
+| Image rejection at one sample of 30 | 34.98 dB after trim at sample 28 against 40 dB: its I/Q timing error of -3.7 ps lies beyond the trim's range of about plus and minus 1.4 ps. The generator's random skew is 1.14 ps one sigma against the plan's 0.74 ps; three changed generators gave no better (design notes, Mixer: I/Q skew beyond the trim's range). The stretch goal of 50 dB is missed at 12 of 30 samples. |
+| Mixer conversion gain at slow and cold | 2.61 and 3.75 dB against 4 dB at a 20 MHz IF, because the generator's pulse is short there. |
+| LO edges at slow and cold | 41.0 and 36.5 ps against 30 ps at the switch gates; faster edges cost more than the 2 mW of the LO path at typical. |
+| The mixer's layout, register and model | The mixer and its bias are not drawn, the trim register does not carry t3 to t0, and the Verilog-A model has no mixer. |

@@ -337,3 +337,43 @@ Attempt 3 makes the clamp see the same sink state as the follower, keeps the noi
 ## Blockers push the MP2 servo out of regulation
 
 A 0 dBm tone at 900 MHz moved the MP2 replica's drain 82 mV off at fast (design review, D10). The tone at `x` reaches `gt` through CC2 and the 10 kohm gate resistor carries part of it to `gtr`, where the diode-connected MP2 finger rectifies it, and the same happens at `gfr` through CC3. 0.2 pF on `gtr` and 0.5 pF on `gfr` were added, small against each servo's own compensation, so the servo and clamp margins did not move (63.4 degrees at worst, at fast). `make blockers` (doc/blockers.md, extracted core) then gives every servo within 10 mV up to -30 dBm at 900 MHz and -20 dBm at 2.44 GHz at both fast and cold. From -10 dBm up the MP2 servo still leaves regulation during the burst, by up to 226 mV at 900 MHz (0 dBm, fast, by the bench's one-period mean), and every node is back within 1 mV 2.0 us or less after the burst. Those largest errors fall within the 10 ns edges of the burst, while the rectified level steps: read from the same waveforms, the one-period mean of `xp2` over 250 to 310 ns of a 0 dBm burst lies within 2 mV at fast and about -17 mV at cold. The review's 82 mV came from a deck of its own with an abrupt burst, so the two figures do not compare directly. No row judges this. A larger bypass on `gtr` would slow the MP2 servo, and none was tried.
+
+## Mixer: the operating point fell back silently on a transient one
+
+The first run of the mixer bench (`signoff sim signoff/sickle.toml mixer --corner typ`, schematic) read every switch gate at 0 V in the `.op` steps that should turn one switch on. ngspice had failed gmin and source stepping, taken a transient operating point from the clocks' values at t = 0 and printed no error. The trim banks' bottom plates (no pull-down, as design review M3 asks) and the IF nodes behind off switches have no DC path but leakage. `.option rshunt=1e12` fixed the nominal run, but 7 of 30 mismatch samples still failed in the `.ac` steps with every switch off. Nodesets (IF nodes and `m` at vcm, bottom plates at 0 V) fixed those; rshunt of 1e9 also converged but moved the switches' conductance by 0.15%, so it was not used. Each IF pin is also held at vcm through 1 Gohm, the next stage's input bias beside its 100 fF, which moves the IF admittance by about 1e-5. The mixer benches now stop on "source stepping failed" or "Transient op started" in the log and check each switch's gate voltage after its `.op`. The lo bench met the same failure at cold, where the `.op` did not converge and the transient then stopped on "timestep too small", and it takes the same bias.
+
+## Mixer: IF nodes started far from vcm
+
+The first mixer_tran run (`signoff sim signoff/sickle.toml mixer_tran --corner typ --samples 2`, seed 1, schematic) had the IF nodes' common mode at 0.198 V 50 ns into the run and still rising at 650 ns, against vcm of 0.3 V at the time, and the fitted rejection moved by 3 dB with the window. At the transient's operating point only one switch is on, the other IF nodes float near 0.13 V, and once the LO runs they share charge with `m`, which recovers only through the 20 kohm rhigh into about 25 pF. The 1 Gohm bias of each IF pin above holds the pins at vcm through the operating point; the common mode then stayed at 0.2885 V from 50 to 650 ns. Holding the clock sources high at DC did not help, since ngspice takes a pulse source's value at t = 0 for the transient's operating point even after an `alter` of its DC value. With the bias in place, the front bench's I gain at typ read 20.576, 20.659, 20.689, 20.697 and 20.694 dB for windows that start 4, 6, 8, 10 and 12 ns after the tone (`signoff sim signoff/sickle.toml front --corner typ`, extracted amplifier), so its window starts 12 ns after the tone.
+
+## Mixer: one inverter after the gate gave 32% pulses
+
+The generator's first cut drove the switch gate from the NAND through one inverter. Its pulses were 32% of the period wide at the switch threshold, with 43 to 50 ps edges and two switches on together for 29 ps at typ (scratch deck, 13 um switch with source and drain at 0.3 V), because the NAND's PMOS charged a 28 fF inverter gate and the trailing edge lagged the leading one by 30 ps. Three inverters with a fanout near 2 followed. A taper of 3 then let the pulse die in the chain at slow, where the internal edges took 60 to 110 ps against a 100 ps pulse, so every stage now has a fanout near 2 and the first inverter is NMOS-heavy. Behind the divider model's sg13g2_inv_4 the clock edges at the gate inputs took 45 to 80 ps and the pulse width moved by up to 8% of a period between typ and slow; the divider model now ends in an sg13g2_inv_8.
+
+## Mixer: the trim's lever in transient was up to three times the model's
+
+With 0.6 pF of CL and 1 um trim switches a unit, mixer_tran gave 43.29 dB (seed 1, code 5) and 35.10 dB (seed 2, code 0) at the codes that the model picked, where the model gave 54.09 and 49.53 dB (`signoff sim signoff/sickle.toml mixer_tran --corner typ --samples 2`, schematic). At mid code the two agreed on the Q path's phase within 2 mrad, but one code step turned Q by 2.5 mrad in the model and by 7.4 and 7.8 mrad in the transient, so the model over-corrected. A run at a 4 MHz IF split the transient's step into about 4.3 mrad that does not depend on the IF and 1.74 mrad per MHz. The first part is a shift of the effective sampling instant: the charge that `m` carries from one phase into the next is shared with the IF node at each turn-on, and a small IF node (0.72 pF against a 97 ps pulse) is pulled further by it. The second fits about 1/(f_LO CM) of extra series resistance. CL went to 2 pF and the trim switches to 2 um a unit, so each node's time constant is long against the pulse. The transient's step is then about 1.2 times the model's at both ends of the code range (+231 against +188 mrad at code 0, -177 against -148 mrad at code 15, nominal typ, a tone at LO + 20 MHz), which the conduction-weighted duty accounts for, and mixer_tran gave 51.0 and 51.7 dB for seeds 1 and 2 at the model's codes. The model keeps the threshold-crossing duty of the generator's pulses, so it still reads the step about 20% low.
+
+## Mixer: conversion gain at 20 MHz short at slow and cold
+
+The IF pole is the loss at a 20 MHz IF: each IF node charges through (Rs + Rsw) / d, and at slow the switch is about 125 ohm and the pulse about 17% of the period at the switch threshold, near 1 kohm. With 13 um switches, vcm at 0.3 V, CL of 1 pF and a 0.55 pF trim unit, `signoff sim signoff/sickle.toml mixer_gain --corner cold,slow` gave 3.16 and 2.55 dB against the 4 dB row. CL of 0.6 pF with a 0.4 pF unit gave 4.03 and 3.62 dB, and vcm lowered to 0.25 V then gave 4.42 and 4.08 dB. The generator's later sizing shortened the slow pulse from 19.4% to 16.8% of the period, and CL went to 2 pF for the trim's sake (the note above); the five corners now give 5.07, 2.61, 3.75, 5.33 and 4.94 dB (typ, slow, cold, fast, hot, schematic). vcm can go little lower, because the dead time at fast falls with it (1.5 ps at 0.2 V). 18 um switches gave +0.34 dB at slow but load the generator's driver 40% more. The generator's second pass (below) reached 3.29 and 3.87 dB at slow and cold. The row stays on signoff/pending at slow and cold.
+
+## Mixer: I/Q skew beyond the trim's range
+
+The generator gives 1.14 ps of random I/Q timing error (one sigma, 30 samples at typ, `signoff sim signoff/sickle.toml lo --corner typ --samples 30`), against the plan's 0.74 ps, and the trim covers about plus and minus 1.4 ps (2.47 mrad a code at typ in the model, 1.2 times that in transient). 13 of 30 samples sit at code 0 or 15, and sample 28 (-3.7 ps) gives 35.0 dB after trim (`signoff sim signoff/sickle.toml mixer --corner typ --samples 30`). A study that switched the kit's mismatch off (`mm_ok=0`) on every transistor outside one group, over 30 seeds of the lo bench's deck at typ, put 0.79 ps on the divider model's two kit inverters alone and 0.95 ps on the generator alone. Inside the generator the kit's length mismatch dominates: it is 2 nm a PMOS at any width, and at 0.13 um a 2 nm change moves a PMOS's current by 2.4% against 0.26% for an NMOS, so each edge that a PMOS makes carries most of the spread, and wider devices do not help. Longer PMOS, fewer stages or shorter PMOS-made delays would. Three attempts on the generator, each on a copy of the project (`signoff sim signoff/sickle.toml lo` and `mixer --corner typ --samples 30`):
+
+| Attempt | Change | I/Q skew, one sigma | Least irr_db of 30 |
+|---|---|---|---|
+| 1 | NAND start PMOS 0.5 um, stack 3.5 um, second inverter 9.5/4 um (the best sizing of the second pass) | 1.24 ps | 35.45 dB, 2 samples below 40 |
+| 2 | each pulse ended on the next clock's rising edge through a local inverter, so that the divider's share cancels (0.12 ps with the divider's mismatch alone) | 1.16 to 1.24 ps, 0.15 to 0.24 mW more | not run |
+| 3 | every multi-finger device split into single-finger instances of the same width | 0.95 ps, 2.25 mW | not run |
+
+None was kept. A larger trim bank would cost conversion gain at 20 MHz, which the slow corner already misses and which has 1.07 dB to spare at typ. The irr row stays on signoff/pending with its figure. The candidate of attempt 1 also widened the slow pulse (17.6%) and raised the conversion gain at slow and cold to 3.29 and 3.87 dB, but it put one more sample under 40 dB, so the first pass stays.
+
+## Mixer: edges at the switch gates at slow and cold
+
+The generator is sized for the 2 mW power row at typ (1.928 mW), and its rising edge at the switch gate takes 41.0 ps at slow and 36.5 ps at cold against 30 ps (`signoff sim signoff/sickle.toml lo --corner typ,slow,cold,fast,hot`, schematic). The rise is the slow edge, because the switch's gate capacitance grows as it turns on, and the whole chain limits it: at typ the NAND takes 0.34 mW, the first inverter 0.40, the second 0.63 and the driver 0.58. Scaling every device of the generator by 1.25 gave 34.1 ps at slow for 2.27 mW at typ, by 1.5 gave 31.4 and 29.2 ps at slow and cold for 2.61 mW, and a 17 um driver PMOS alone 38.3 ps at slow for 2.07 mW (the lo bench on copies of the project). The lo_edge row stays on signoff/pending at slow and cold.
+
+## Mixer: the planted LO fault stopped the lo bench at slow
+
+The planted fault lo_gate_inputs (the lo90 gate's two clocks swapped) was first aimed at the lo_iq_error row, which holds every corner. In the faults check of `signoff run signoff/sickle.toml` it gave 345.5, 2941.6, 214.0 and 580.5 fs at typ, cold, fast and hot, but at slow the slipped gate's pulse never reached 90% of its swing, the lo bench stopped on that, and a run without a value is no catch. The fault is now aimed at lo_iq_error_typ, the row's copy at typical, as old_standby_levels is at soa_margin_typ. The lo bench keeps failing on a pulse that it cannot measure, since a runt pulse at the switch gate is itself a fault.
