@@ -118,7 +118,7 @@ The machine needs `signoff`, ngspice, KLayout (with its Python module in `$PYTHO
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make` | draws the core and compiles the model, then runs every bench at the typical corner (the whole amplifier on its extracted core, the model, the register's RTL bench and its stock flow, the mixer's benches without mismatch and the whole front end) and prints their figures | about 8 minutes (7 min 32 s, 23 CPU-minutes by `/usr/bin/time make typ`; the front bench is the longest) |
-| `make test` | runs the pytest suite and the layout-rule measurement, then `signoff run` on both configurations in `signoff/` side by side, then prints the pending list | about 21 minutes (`.ci/run` on a clean clone of d3f59a2 on 8 idle cores: 21 min 4 s, 115 CPU-minutes of user and system time by `/usr/bin/time`; the sickle run's spec check 643 s, its faults check 564 s) |
+| `make test` | runs the pytest suite and the layout-rule measurement, then `signoff run` on both configurations in `signoff/` side by side, then prints equation 3.50 over the mixer's samples with its noise estimate, and the pending list | about 28 minutes (`.ci/run` on a clean clone of 27e1bdb on 8 idle cores: 28 min 11 s, 149 CPU-minutes of user and system time by `/usr/bin/time`; the sickle run's spec check 1206 s, its faults check 446 s) |
 
 `signoff` is the project's sign-off tool and is not part of this repository. A run is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff run signoff/core.toml` ends in SIGNOFF PASS; `signoff run signoff/sickle.toml` ends in SIGNOFF OPEN, because the two device-voltage rows miss at fast inside the trim register (see Results), one planted fault, servo_comp_cap, is a listed miss (see Planted faults), and three of the mixer's rows miss (the image rejection at one sample of 30, the conversion gain and the LO edges at slow and cold), all on the pending list. Every other row of both configurations is met. CI aims at 30 minutes on 8 cores and stays under 200 CPU-minutes, so that a 2-core machine still ends inside 120 minutes.
 
