@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. A second review of the plan and the specification followed, again by reading alone. Each finding below names the failing case, how serious it is, what the design does about it, and the test or run that now covers it. The review of the first cut (C1 to C7) was read from its netlists, benches and logs. The review of the signed-off amplifier (D1 to D6), the review of the plan for power-down and the mixer (M1 to M9) and the review of the amplifier with power-down (D7 to D11) came next; M4 and M9 concern the amplifier, and M1 to M3 and M5 to M8 the mixer, whose first cut is built on schematic transistors behind the extracted amplifier. The figures in rows R1 to C7 come from the runs of the design at that time; the current figures are in the README and the datasheet. Runs are ``signoff run signoff/sickle.toml``, which simulates the core from its extracted layout, unless a line says otherwise.
+The plan was reviewed before any circuit existed, by reading and hand calculation. A second review of the plan and the specification followed, again by reading alone. Each finding below names the failing case, how serious it is, what the design does about it, and the test or run that now covers it. The review of the first cut (C1 to C7) was read from its netlists, benches and logs. The review of the signed-off amplifier (D1 to D6), the review of the plan for power-down and the mixer (M1 to M9) and the review of the amplifier with power-down (D7 to D12) came next; M4 and M9 concern the amplifier, and M1 to M3 and M5 to M8 the mixer, whose first cut is built on schematic transistors behind the extracted amplifier. The figures in rows R1 to C7 come from the runs of the design at that time; the current figures are in the README and the datasheet. Runs are ``signoff run signoff/sickle.toml``, which simulates the core from its extracted layout, unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -153,6 +153,11 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - minor
      - The servo bench breaks the clamp loop between the MN3 replica's source and the comparator's gate with the same probe as the three servo loops. It prints the margin where the loop gain crosses unity, and its peak where it does not, since the loop is then stable. The note is corrected (design notes, Output level followed the supply).
      - The servo bench at every corner, judged by servo_stability: at fast the clamp crosses unity at 22.8 MHz with 129.4 degrees; at typ, slow, cold and hot it is idle and peaks at -7.1, -30.3, -40.3 and -2.7 dB (same run).
+   * - D12
+     - The datasheet said ``out`` falls within 0.5 mV of vss with ``en`` low; behind CM in front_top it has no DC path and floats.
+     - minor
+     - Datasheet, Power-down, corrected; circuit unchanged.
+     - None: no row bears on it.
    * - M4
      - A servo that centres ``out`` at 0.5 V would need MN3's gate at 1.21 V at cold, above the 1.08 V supply.
      - serious

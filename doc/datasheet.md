@@ -112,7 +112,7 @@ The transient and supply testbenches load the register far faster than this tabl
 
 The current, time and voltage figures are from the supply testbench in `signoff run signoff/sickle.toml` (`make signoff` in the working tree of the commit that added the device-voltage check, extracted core, the register at transistor level). The device-voltage margin is the least of 1.6 V less the magnitude of VGS, VGD, VDS, VGB, VDB and VSB over every transistor and every accepted time point of both transients. At fast it falls inside a flip-flop of the trim register while the code is loaded (the kit's sg13g2_dfrbpq_1, an internal node coupled to -0.24 V), which misses the project's 50 mV and is on the pending list; the amplifier's own devices keep 221.0 mV there. The standby current is the average of vdd's current over 23 to 26 us of the testbench's long run, 3 us after `en` fell, less the 100 uA of the reference, which the bias sinks from the `iref` pin to vss and which the system may switch off with the amplifier. The wake-up time runs from `en` rising (2 ns edge, through 1 kohm) until every bias, gate, stage and bank node stays within 1 mV of its final value, the same criteria as the start-up row. The hot corner leaks most (ff at 85 C).
 
-With `en` low the input network stays in place (its match with `en` low was not simulated), and the amplifier passes a small part of a signal through to `out`: about 17 dB below the source EMF's half at 2.44 GHz, some 33 dB under the enabled gain. `out` falls to within 0.5 mV of vss with `en` low. The model testbench measures both on the transistors with a -40 dBm tone (`signoff run signoff/sickle.toml`, model testbench, extracted core), and the model takes them as `a_off` and `vout_off`.
+With `en` low the input network stays in place (its match with `en` low was not simulated), and the amplifier passes a small part of a signal through to `out`: about 17 dB below the source EMF's half at 2.44 GHz, some 33 dB under the enabled gain. With `en` low, `out` falls to vss only through a DC path in its load, such as the testbenches' 2 kohm. Behind the mixer's CM in front_top it has none, and it does not fall to vss. The model testbench measures both the pass-through and the level of `out` on the transistors with a -40 dBm tone and the 2 kohm DC-coupled (`signoff run signoff/sickle.toml`, model testbench, extracted core), and the model takes them as `a_off` and `vout_off`. `vout_off` is therefore the level with the 2 kohm DC-coupled, and the model, whose `out` is a 1 ohm source, holds `out` there whatever its load.
 
 To use it: keep `en` low while vdd ramps if the receiver starts asleep, or tie it high; raise it 5 us before the first packet; leave `iref` on or off with the amplifier, since the bias sinks it either way.
 
